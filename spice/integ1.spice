@@ -1,0 +1,19 @@
+* first integrator: ota1 with its cmfb and switched-capacitor network
+
+.subckt integ1 VDD VSS INP INN VREFP VREFN VCM VCMI VBCM IB PD X2P X2N OUTP OUTN
++ P1 P1B P1D P1DB P1DI P1DIB P1DM P1DMB P1DZ P1DZB P1DH P1DHB
++ P2 P2B P2D P2DB P2DP P2DPB P2DN P2DNB R RB PK PKB
+
+xota VDD VSS VGP VGN OUTP OUTN CMC IB PD ota1
+xcmfb VDD VSS OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B PK PKB cmfb
+xsc VDD VSS INP INN VREFP VREFN VCM VCMI VGP VGN OUTP OUTN X2P X2N
++ P1 P1D P1DB P1DI P1DIB P1DM P1DMB P1DZ P1DZB P1DH P1DHB
++ P2 P2D P2DB P2DP P2DPB P2DN P2DNB R RB PK sc1
+
+* estimated wire loads
+cwvgp VGP VSS 5f
+cwvgn VGN VSS 5f
+cwop OUTP VSS 20f
+cwon OUTN VSS 20f
+cwcmc CMC VSS 5f
+.ends integ1
