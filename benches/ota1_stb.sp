@@ -42,7 +42,7 @@ cwcmc cmcn 0 5f
 * second integrator parked, which gives its capacitor-only nodes an operating point;
 * its sampling switch is off in phase 2 either way
 xint2 vdd 0 outp outn refp refn ncm cmi bcm ib2 pd x2p x2n
-+ lo hi lo hi hi lo hi lo lo hi lo hi hi lo integ2
++ lo hi lo hi lo hi lo hi lo hi lo hi hi lo integ2
 
 * dc operating point only: virtual grounds to VCMI, output common mode servo
 rdp vgp cmi 1e8

@@ -39,7 +39,7 @@ C {lab_pin.sym} 1260 0 0 0 {name=l10 lab=P1}
 C {lab_pin.sym} 1300 30 0 1 {name=l11 lab=OUTP}
 C {lab_pin.sym} 1300 0 0 1 {name=l12 lab=VSS}
 T {refresh in phase 1, off the settling phase} 1340 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MA1P l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MA1P l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l13 lab=RA1}
 C {lab_pin.sym} 1580 0 0 0 {name=l14 lab=P1B}
 C {lab_pin.sym} 1620 -30 0 1 {name=l15 lab=OUTP}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l17 lab=RA2}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=P1}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=CMC}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MA2P l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MA2P l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l21 lab=RA2}
 C {lab_pin.sym} 300 200 0 0 {name=l22 lab=P1B}
 C {lab_pin.sym} 340 170 0 1 {name=l23 lab=CMC}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 660 170 0 1 {name=l25 lab=RB1}
 C {lab_pin.sym} 620 200 0 0 {name=l26 lab=P1}
 C {lab_pin.sym} 660 230 0 1 {name=l27 lab=OUTN}
 C {lab_pin.sym} 660 200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=MB1P l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=MB1P l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 1 {name=l29 lab=RB1}
 C {lab_pin.sym} 940 200 0 0 {name=l30 lab=P1B}
 C {lab_pin.sym} 980 170 0 1 {name=l31 lab=OUTN}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1300 170 0 1 {name=l33 lab=RB2}
 C {lab_pin.sym} 1260 200 0 0 {name=l34 lab=P1}
 C {lab_pin.sym} 1300 230 0 1 {name=l35 lab=CMC}
 C {lab_pin.sym} 1300 200 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MB2P l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MB2P l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l37 lab=RB2}
 C {lab_pin.sym} 1580 200 0 0 {name=l38 lab=P1B}
 C {lab_pin.sym} 1620 170 0 1 {name=l39 lab=CMC}
@@ -80,7 +80,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l42 lab=P2}
 C {lab_pin.sym} 20 430 0 1 {name=l43 lab=VCM}
 C {lab_pin.sym} 20 400 0 1 {name=l44 lab=VSS}
 T {precharge to VCM minus VBCM} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MA3P l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MA3P l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 430 0 1 {name=l45 lab=RA1}
 C {lab_pin.sym} 300 400 0 0 {name=l46 lab=P2B}
 C {lab_pin.sym} 340 370 0 1 {name=l47 lab=VCM}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 660 370 0 1 {name=l49 lab=RA2}
 C {lab_pin.sym} 620 400 0 0 {name=l50 lab=P2}
 C {lab_pin.sym} 660 430 0 1 {name=l51 lab=VBCM}
 C {lab_pin.sym} 660 400 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=MA4P l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=MA4P l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 430 0 1 {name=l53 lab=RA2}
 C {lab_pin.sym} 940 400 0 0 {name=l54 lab=P2B}
 C {lab_pin.sym} 980 370 0 1 {name=l55 lab=VBCM}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1300 370 0 1 {name=l57 lab=RB1}
 C {lab_pin.sym} 1260 400 0 0 {name=l58 lab=P2}
 C {lab_pin.sym} 1300 430 0 1 {name=l59 lab=VCM}
 C {lab_pin.sym} 1300 400 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MB3P l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MB3P l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 430 0 1 {name=l61 lab=RB1}
 C {lab_pin.sym} 1580 400 0 0 {name=l62 lab=P2B}
 C {lab_pin.sym} 1620 370 0 1 {name=l63 lab=VCM}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l65 lab=RB2}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=P2}
 C {lab_pin.sym} 20 630 0 1 {name=l67 lab=VBCM}
 C {lab_pin.sym} 20 600 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MB4P l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MB4P l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 630 0 1 {name=l69 lab=RB2}
 C {lab_pin.sym} 300 600 0 0 {name=l70 lab=P2B}
 C {lab_pin.sym} 340 570 0 1 {name=l71 lab=VBCM}

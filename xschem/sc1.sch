@@ -64,44 +64,44 @@ C {sg13g2_pr/cap_cmim.sym} 1920 0 0 0 {name=CGP model=cap_cmim w=1.41e-6 l=1.41e
 C {lab_pin.sym} 1920 -30 0 1 {name=l13 lab=GAP}
 C {lab_pin.sym} 1920 30 0 1 {name=l14 lab=GBP}
 T {Cg 3.2 fF, resonator g = 3.2e-3} 1980 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MI1PN l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MI1PN l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l15 lab=A1P}
 C {lab_pin.sym} 2220 0 0 0 {name=l16 lab=P1DI}
 C {lab_pin.sym} 2260 30 0 1 {name=l17 lab=INP}
 C {lab_pin.sym} 2260 0 0 1 {name=l18 lab=VSS}
-T {input switch, long nmos for mid-rail at slow_cold} 2300 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MI1PP l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5 kohm over VCM +- 0.25 V at slow_cold, 1 um fingers} 2300 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MI1PP l=0.5u w=23u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=A1P}
 C {lab_pin.sym} -20 200 0 0 {name=l20 lab=P1DIB}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=INP}
 C {lab_pin.sym} 20 200 0 1 {name=l22 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MI2PN l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MI2PN l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 170 0 1 {name=l23 lab=A2P}
 C {lab_pin.sym} 300 200 0 0 {name=l24 lab=P1DI}
 C {lab_pin.sym} 340 230 0 1 {name=l25 lab=INP}
 C {lab_pin.sym} 340 200 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MI2PP l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MI2PP l=0.5u w=23u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l27 lab=A2P}
 C {lab_pin.sym} 620 200 0 0 {name=l28 lab=P1DIB}
 C {lab_pin.sym} 660 170 0 1 {name=l29 lab=INP}
 C {lab_pin.sym} 660 200 0 1 {name=l30 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MZ1PN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MZ1PN l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l31 lab=A1P}
 C {lab_pin.sym} 940 200 0 0 {name=l32 lab=P1DZ}
 C {lab_pin.sym} 980 230 0 1 {name=l33 lab=VCM}
 C {lab_pin.sym} 980 200 0 1 {name=l34 lab=VSS}
 T {zero-input test sample} 1020 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 200 0 0 {name=MZ1PP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 200 0 0 {name=MZ1PP l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 1 {name=l35 lab=A1P}
 C {lab_pin.sym} 1260 200 0 0 {name=l36 lab=P1DZB}
 C {lab_pin.sym} 1300 170 0 1 {name=l37 lab=VCM}
 C {lab_pin.sym} 1300 200 0 1 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MZ2PN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MZ2PN l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l39 lab=A2P}
 C {lab_pin.sym} 1580 200 0 0 {name=l40 lab=P1DM}
 C {lab_pin.sym} 1620 230 0 1 {name=l41 lab=VCM}
 C {lab_pin.sym} 1620 200 0 1 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=MZ2PP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=MZ2PP l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 1 {name=l43 lab=A2P}
 C {lab_pin.sym} 1900 200 0 0 {name=l44 lab=P1DMB}
 C {lab_pin.sym} 1940 170 0 1 {name=l45 lab=VCM}
@@ -112,13 +112,13 @@ C {lab_pin.sym} 2220 200 0 0 {name=l48 lab=P1DHB}
 C {lab_pin.sym} 2260 170 0 1 {name=l49 lab=VREFP}
 C {lab_pin.sym} 2260 200 0 1 {name=l50 lab=VDD}
 T {half-scale test sample of VREFP} 2300 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MRP1P l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MRP1P l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=A1P}
 C {lab_pin.sym} -20 400 0 0 {name=l52 lab=P2DPB}
 C {lab_pin.sym} 20 370 0 1 {name=l53 lab=VREFP}
 C {lab_pin.sym} 20 400 0 1 {name=l54 lab=VDD}
-T {pmos only, VREFP is high} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MRN1P l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pmos only, VREFP is high, 1.5 kohm} 60 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MRN1P l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 370 0 1 {name=l55 lab=A1P}
 C {lab_pin.sym} 300 400 0 0 {name=l56 lab=P2DN}
 C {lab_pin.sym} 340 430 0 1 {name=l57 lab=VREFN}
@@ -130,13 +130,13 @@ C {lab_pin.sym} 620 400 0 0 {name=l60 lab=PK}
 C {lab_pin.sym} 660 430 0 1 {name=l61 lab=VCM}
 C {lab_pin.sym} 660 400 0 1 {name=l62 lab=VSS}
 T {parks at VCM in power-down} 700 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=MRP2P l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=MRP2P l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 430 0 1 {name=l63 lab=A2P}
 C {lab_pin.sym} 940 400 0 0 {name=l64 lab=P2DPB}
 C {lab_pin.sym} 980 370 0 1 {name=l65 lab=VREFP}
 C {lab_pin.sym} 980 400 0 1 {name=l66 lab=VDD}
-T {pmos only, VREFP is high} 1020 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MRN2P l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pmos only, VREFP is high, 1.5 kohm} 1020 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MRN2P l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=l67 lab=A2P}
 C {lab_pin.sym} 1260 400 0 0 {name=l68 lab=P2DN}
 C {lab_pin.sym} 1300 430 0 1 {name=l69 lab=VREFN}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 300 600 0 0 {name=l88 lab=P1D}
 C {lab_pin.sym} 340 630 0 1 {name=l89 lab=X2P}
 C {lab_pin.sym} 340 600 0 1 {name=l90 lab=VSS}
 T {3 fF, smallest useful switch} 380 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MG1PP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MG1PP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 1 {name=l91 lab=GAP}
 C {lab_pin.sym} 620 600 0 0 {name=l92 lab=P1DB}
 C {lab_pin.sym} 660 570 0 1 {name=l93 lab=X2P}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 980 570 0 1 {name=l95 lab=GAP}
 C {lab_pin.sym} 940 600 0 0 {name=l96 lab=P2D}
 C {lab_pin.sym} 980 630 0 1 {name=l97 lab=VCM}
 C {lab_pin.sym} 980 600 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=MG2PP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=MG2PP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 630 0 1 {name=l99 lab=GAP}
 C {lab_pin.sym} 1260 600 0 0 {name=l100 lab=P2DB}
 C {lab_pin.sym} 1300 570 0 1 {name=l101 lab=VCM}
@@ -235,44 +235,44 @@ C {sg13g2_pr/cap_cmim.sym} 2240 800 0 0 {name=CGN model=cap_cmim w=1.41e-6 l=1.4
 C {lab_pin.sym} 2240 770 0 1 {name=l131 lab=GAN}
 C {lab_pin.sym} 2240 830 0 1 {name=l132 lab=GBN}
 T {Cg 3.2 fF, resonator g = 3.2e-3} 2300 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MI1NN l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MI1NN l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l133 lab=A1N}
 C {lab_pin.sym} -20 1000 0 0 {name=l134 lab=P1DI}
 C {lab_pin.sym} 20 1030 0 1 {name=l135 lab=INN}
 C {lab_pin.sym} 20 1000 0 1 {name=l136 lab=VSS}
-T {input switch, long nmos for mid-rail at slow_cold} 60 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=MI1NP l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5 kohm over VCM +- 0.25 V at slow_cold, 1 um fingers} 60 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=MI1NP l=0.5u w=23u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1030 0 1 {name=l137 lab=A1N}
 C {lab_pin.sym} 300 1000 0 0 {name=l138 lab=P1DIB}
 C {lab_pin.sym} 340 970 0 1 {name=l139 lab=INN}
 C {lab_pin.sym} 340 1000 0 1 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MI2NN l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MI2NN l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 970 0 1 {name=l141 lab=A2N}
 C {lab_pin.sym} 620 1000 0 0 {name=l142 lab=P1DI}
 C {lab_pin.sym} 660 1030 0 1 {name=l143 lab=INN}
 C {lab_pin.sym} 660 1000 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MI2NP l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MI2NP l=0.5u w=23u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1030 0 1 {name=l145 lab=A2N}
 C {lab_pin.sym} 940 1000 0 0 {name=l146 lab=P1DIB}
 C {lab_pin.sym} 980 970 0 1 {name=l147 lab=INN}
 C {lab_pin.sym} 980 1000 0 1 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=MZ1NN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=MZ1NN l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 970 0 1 {name=l149 lab=A1N}
 C {lab_pin.sym} 1260 1000 0 0 {name=l150 lab=P1DZ}
 C {lab_pin.sym} 1300 1030 0 1 {name=l151 lab=VCM}
 C {lab_pin.sym} 1300 1000 0 1 {name=l152 lab=VSS}
 T {zero-input test sample} 1340 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MZ1NP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MZ1NP l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1030 0 1 {name=l153 lab=A1N}
 C {lab_pin.sym} 1580 1000 0 0 {name=l154 lab=P1DZB}
 C {lab_pin.sym} 1620 970 0 1 {name=l155 lab=VCM}
 C {lab_pin.sym} 1620 1000 0 1 {name=l156 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1000 0 0 {name=MZ2NN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1000 0 0 {name=MZ2NN l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 970 0 1 {name=l157 lab=A2N}
 C {lab_pin.sym} 1900 1000 0 0 {name=l158 lab=P1DM}
 C {lab_pin.sym} 1940 1030 0 1 {name=l159 lab=VCM}
 C {lab_pin.sym} 1940 1000 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1000 0 0 {name=MZ2NP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1000 0 0 {name=MZ2NP l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1030 0 1 {name=l161 lab=A2N}
 C {lab_pin.sym} 2220 1000 0 0 {name=l162 lab=P1DMB}
 C {lab_pin.sym} 2260 970 0 1 {name=l163 lab=VCM}
@@ -283,13 +283,13 @@ C {lab_pin.sym} -20 1200 0 0 {name=l166 lab=P1DH}
 C {lab_pin.sym} 20 1230 0 1 {name=l167 lab=VREFN}
 C {lab_pin.sym} 20 1200 0 1 {name=l168 lab=VSS}
 T {half-scale test sample of VREFN} 60 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1200 0 0 {name=MRP1N l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1200 0 0 {name=MRP1N l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1230 0 1 {name=l169 lab=A1N}
 C {lab_pin.sym} 300 1200 0 0 {name=l170 lab=P2DNB}
 C {lab_pin.sym} 340 1170 0 1 {name=l171 lab=VREFP}
 C {lab_pin.sym} 340 1200 0 1 {name=l172 lab=VDD}
-T {pmos only, VREFP is high} 380 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=MRN1N l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pmos only, VREFP is high, 1.5 kohm} 380 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=MRN1N l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1170 0 1 {name=l173 lab=A1N}
 C {lab_pin.sym} 620 1200 0 0 {name=l174 lab=P2DP}
 C {lab_pin.sym} 660 1230 0 1 {name=l175 lab=VREFN}
@@ -301,13 +301,13 @@ C {lab_pin.sym} 940 1200 0 0 {name=l178 lab=PK}
 C {lab_pin.sym} 980 1230 0 1 {name=l179 lab=VCM}
 C {lab_pin.sym} 980 1200 0 1 {name=l180 lab=VSS}
 T {parks at VCM in power-down} 1020 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1200 0 0 {name=MRP2N l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1200 0 0 {name=MRP2N l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1230 0 1 {name=l181 lab=A2N}
 C {lab_pin.sym} 1260 1200 0 0 {name=l182 lab=P2DNB}
 C {lab_pin.sym} 1300 1170 0 1 {name=l183 lab=VREFP}
 C {lab_pin.sym} 1300 1200 0 1 {name=l184 lab=VDD}
-T {pmos only, VREFP is high} 1340 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MRN2N l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pmos only, VREFP is high, 1.5 kohm} 1340 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MRN2N l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l185 lab=A2N}
 C {lab_pin.sym} 1580 1200 0 0 {name=l186 lab=P2DP}
 C {lab_pin.sym} 1620 1230 0 1 {name=l187 lab=VREFN}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 620 1400 0 0 {name=l206 lab=P1D}
 C {lab_pin.sym} 660 1430 0 1 {name=l207 lab=X2N}
 C {lab_pin.sym} 660 1400 0 1 {name=l208 lab=VSS}
 T {3 fF, smallest useful switch} 700 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1400 0 0 {name=MG1NP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1400 0 0 {name=MG1NP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1430 0 1 {name=l209 lab=GAN}
 C {lab_pin.sym} 940 1400 0 0 {name=l210 lab=P1DB}
 C {lab_pin.sym} 980 1370 0 1 {name=l211 lab=X2N}
@@ -353,7 +353,7 @@ C {lab_pin.sym} 1300 1370 0 1 {name=l213 lab=GAN}
 C {lab_pin.sym} 1260 1400 0 0 {name=l214 lab=P2D}
 C {lab_pin.sym} 1300 1430 0 1 {name=l215 lab=VCM}
 C {lab_pin.sym} 1300 1400 0 1 {name=l216 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MG2NP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MG2NP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1430 0 1 {name=l217 lab=GAN}
 C {lab_pin.sym} 1580 1400 0 0 {name=l218 lab=P2DB}
 C {lab_pin.sym} 1620 1370 0 1 {name=l219 lab=VCM}
@@ -381,13 +381,13 @@ C {lab_pin.sym} 300 1600 0 0 {name=l234 lab=PK}
 C {lab_pin.sym} 340 1630 0 1 {name=l235 lab=VCM}
 C {lab_pin.sym} 340 1600 0 1 {name=l236 lab=VSS}
 T {parks at VCM in power-down} 380 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1600 0 0 {name=MRON l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1600 0 0 {name=MRON l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1570 0 1 {name=l237 lab=OUTP}
 C {lab_pin.sym} 620 1600 0 0 {name=l238 lab=R}
 C {lab_pin.sym} 660 1630 0 1 {name=l239 lab=OUTN}
 C {lab_pin.sym} 660 1600 0 1 {name=l240 lab=VSS}
 T {reset shorts the outputs, CMFB holds VCM} 700 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1600 0 0 {name=MROP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1600 0 0 {name=MROP l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1630 0 1 {name=l241 lab=OUTP}
 C {lab_pin.sym} 940 1600 0 0 {name=l242 lab=RB}
 C {lab_pin.sym} 980 1570 0 1 {name=l243 lab=OUTN}

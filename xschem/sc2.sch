@@ -44,24 +44,24 @@ C {lab_pin.sym} 960 30 0 1 {name=l8 lab=OUTP}
 C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CI4P model=cap_cmim w=9.08e-6 l=9.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l9 lab=VGN}
 C {lab_pin.sym} 1280 30 0 1 {name=l10 lab=OUTP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MIPN l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MIPN l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l11 lab=AP}
 C {lab_pin.sym} 1580 0 0 0 {name=l12 lab=P1D}
 C {lab_pin.sym} 1620 30 0 1 {name=l13 lab=X1P}
 C {lab_pin.sym} 1620 0 0 1 {name=l14 lab=VSS}
-T {carries x1, VCM +- 0.35 V} 1660 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MIPP l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {carries x1, 3 kohm over VCM +- 0.35 V} 1660 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MIPP l=0.5u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 30 0 1 {name=l15 lab=AP}
 C {lab_pin.sym} 1900 0 0 0 {name=l16 lab=P1DB}
 C {lab_pin.sym} 1940 -30 0 1 {name=l17 lab=X1P}
 C {lab_pin.sym} 1940 0 0 1 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MRPP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MRPP l=0.5u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 30 0 1 {name=l19 lab=AP}
 C {lab_pin.sym} 2220 0 0 0 {name=l20 lab=P2DPB}
 C {lab_pin.sym} 2260 -30 0 1 {name=l21 lab=VREFP}
 C {lab_pin.sym} 2260 0 0 1 {name=l22 lab=VDD}
-T {pmos only, VREFP is high} 2300 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRNP l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pmos only, quarter load of sc1} 2300 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRNP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l23 lab=AP}
 C {lab_pin.sym} -20 200 0 0 {name=l24 lab=P2DN}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=VREFN}
@@ -120,24 +120,24 @@ C {lab_pin.sym} 640 430 0 1 {name=l58 lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 960 400 0 0 {name=CI4N model=cap_cmim w=9.08e-6 l=9.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 370 0 1 {name=l59 lab=VGP}
 C {lab_pin.sym} 960 430 0 1 {name=l60 lab=OUTN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MINN l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MINN l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=l61 lab=AN}
 C {lab_pin.sym} 1260 400 0 0 {name=l62 lab=P1D}
 C {lab_pin.sym} 1300 430 0 1 {name=l63 lab=X1N}
 C {lab_pin.sym} 1300 400 0 1 {name=l64 lab=VSS}
-T {carries x1, VCM +- 0.35 V} 1340 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MINP l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {carries x1, 3 kohm over VCM +- 0.35 V} 1340 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MINP l=0.5u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 430 0 1 {name=l65 lab=AN}
 C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=P1DB}
 C {lab_pin.sym} 1620 370 0 1 {name=l67 lab=X1N}
 C {lab_pin.sym} 1620 400 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 400 0 0 {name=MRPN l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 400 0 0 {name=MRPN l=0.5u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 430 0 1 {name=l69 lab=AN}
 C {lab_pin.sym} 1900 400 0 0 {name=l70 lab=P2DNB}
 C {lab_pin.sym} 1940 370 0 1 {name=l71 lab=VREFP}
 C {lab_pin.sym} 1940 400 0 1 {name=l72 lab=VDD}
-T {pmos only, VREFP is high} 1980 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 400 0 0 {name=MRNN l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pmos only, quarter load of sc1} 1980 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 400 0 0 {name=MRNN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 370 0 1 {name=l73 lab=AN}
 C {lab_pin.sym} 2220 400 0 0 {name=l74 lab=P2DP}
 C {lab_pin.sym} 2260 430 0 1 {name=l75 lab=VREFN}
@@ -179,13 +179,13 @@ C {lab_pin.sym} 1580 600 0 0 {name=l98 lab=PK}
 C {lab_pin.sym} 1620 630 0 1 {name=l99 lab=VCM}
 C {lab_pin.sym} 1620 600 0 1 {name=l100 lab=VSS}
 T {parks at VCM in power-down} 1660 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 600 0 0 {name=MRON l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 600 0 0 {name=MRON l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 570 0 1 {name=l101 lab=OUTP}
 C {lab_pin.sym} 1900 600 0 0 {name=l102 lab=R}
 C {lab_pin.sym} 1940 630 0 1 {name=l103 lab=OUTN}
 C {lab_pin.sym} 1940 600 0 1 {name=l104 lab=VSS}
 T {reset shorts the outputs} 1980 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 600 0 0 {name=MROP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 600 0 0 {name=MROP l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 630 0 1 {name=l105 lab=OUTP}
 C {lab_pin.sym} 2220 600 0 0 {name=l106 lab=RB}
 C {lab_pin.sym} 2260 570 0 1 {name=l107 lab=OUTN}

@@ -1,0 +1,189 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=PD}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=IB1}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=IB2}
+C {opin.sym} -400 -200 0 0 {name=p6 lab=VCMI}
+C {opin.sym} -400 -160 0 0 {name=p7 lab=VBCM}
+T {power-down inverter and core mirror} -60 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PD inverter, min length} -60 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=pdb}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PD inverter, min length} 270 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 -30 0 1 {name=l5 lab=pdb}
+C {lab_pin.sym} 310 0 0 0 {name=l6 lab=PD}
+C {lab_pin.sym} 350 30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 350 0 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 0 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min length header, off in power-down} 600 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 -30 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 640 0 0 0 {name=l10 lab=PD}
+C {lab_pin.sym} 680 30 0 1 {name=l11 lab=vs}
+C {lab_pin.sym} 680 0 0 1 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 990 0 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long for matching, L = 2u} 930 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1010 -30 0 1 {name=l13 lab=vs}
+C {lab_pin.sym} 970 0 0 0 {name=l14 lab=vp}
+C {lab_pin.sym} 1010 30 0 1 {name=l15 lab=vp}
+C {lab_pin.sym} 1010 0 0 1 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long, 1:1 with M4} 1260 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 -30 0 1 {name=l17 lab=vs}
+C {lab_pin.sym} 1300 0 0 0 {name=l18 lab=vp}
+C {lab_pin.sym} 1340 30 0 1 {name=l19 lab=vn}
+C {lab_pin.sym} 1340 0 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 0 0 0 {name=M6 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long, 2:1 with M4, feeds VCMI} 1590 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1670 -30 0 1 {name=l21 lab=vs}
+C {lab_pin.sym} 1630 0 0 0 {name=l22 lab=vp}
+C {lab_pin.sym} 1670 30 0 1 {name=l23 lab=VCMI}
+C {lab_pin.sym} 1670 0 0 1 {name=l24 lab=VDD}
+T {beta multiplier} -60 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=M7 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, near weak inversion} -60 410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 320 0 1 {name=l25 lab=vn}
+C {lab_pin.sym} -20 350 0 0 {name=l26 lab=vn}
+C {lab_pin.sym} 20 380 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 350 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 350 0 0 {name=M8 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four times M7 (K = 4)} 270 410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 320 0 1 {name=l29 lab=vp}
+C {lab_pin.sym} 310 350 0 0 {name=l30 lab=vn}
+C {lab_pin.sym} 350 380 0 1 {name=l31 lab=nr}
+C {lab_pin.sym} 350 350 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/rppd.sym} 660 350 0 0 {name=R1 w=0.5e-6 l=29e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {sets 5 uA in each core branch} 600 410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 320 0 1 {name=l33 lab=nr}
+C {lab_pin.sym} 660 380 0 1 {name=l34 lab=nf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 990 350 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min length, off in power-down, wide for low drop} 930 410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1010 320 0 1 {name=l35 lab=nf}
+C {lab_pin.sym} 970 350 0 0 {name=l36 lab=pdb}
+C {lab_pin.sym} 1010 380 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 1010 350 0 1 {name=l38 lab=VSS}
+T {output mirrors} -60 570 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M10 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long, 2:1 with M7, 10 uA} -60 760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 670 0 1 {name=l39 lab=d1}
+C {lab_pin.sym} -20 700 0 0 {name=l40 lab=vn}
+C {lab_pin.sym} 20 730 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 20 700 0 1 {name=l42 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 700 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min length switch, off in power-down} 270 760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 670 0 1 {name=l43 lab=IB1}
+C {lab_pin.sym} 310 700 0 0 {name=l44 lab=pdb}
+C {lab_pin.sym} 350 730 0 1 {name=l45 lab=d1}
+C {lab_pin.sym} 350 700 0 1 {name=l46 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 700 0 0 {name=M12 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long, 1:1 with M7, 5 uA} 600 760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 670 0 1 {name=l47 lab=d2}
+C {lab_pin.sym} 640 700 0 0 {name=l48 lab=vn}
+C {lab_pin.sym} 680 730 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 680 700 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 990 700 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min length switch, off in power-down} 930 760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1010 670 0 1 {name=l51 lab=IB2}
+C {lab_pin.sym} 970 700 0 0 {name=l52 lab=pdb}
+C {lab_pin.sym} 1010 730 0 1 {name=l53 lab=d2}
+C {lab_pin.sym} 1010 700 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 700 0 0 {name=M14 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long, 2:1 with M7, 10 uA} 1260 760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 670 0 1 {name=l55 lab=d3}
+C {lab_pin.sym} 1300 700 0 0 {name=l56 lab=vn}
+C {lab_pin.sym} 1340 730 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 1340 700 0 1 {name=l58 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 700 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min length switch, off in power-down} 1590 760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1670 670 0 1 {name=l59 lab=VBCM}
+C {lab_pin.sym} 1630 700 0 0 {name=l60 lab=pdb}
+C {lab_pin.sym} 1670 730 0 1 {name=l61 lab=d3}
+C {lab_pin.sym} 1670 700 0 1 {name=l62 lab=VSS}
+T {VBCM replica and VCMI} -60 920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of the OTA power-down header} -60 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1020 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} -20 1050 0 0 {name=l64 lab=PD}
+C {lab_pin.sym} 20 1080 0 1 {name=l65 lab=vh}
+C {lab_pin.sym} 20 1050 0 1 {name=l66 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 330 1050 0 0 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:10 replica of the OTA PMOS load} 270 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 1020 0 1 {name=l67 lab=vh}
+C {lab_pin.sym} 310 1050 0 0 {name=l68 lab=VBCM}
+C {lab_pin.sym} 350 1080 0 1 {name=l69 lab=VBCM}
+C {lab_pin.sym} 350 1050 0 1 {name=l70 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1050 0 0 {name=M18 l=2u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode at 1.5 times the M7 density} 600 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 1020 0 1 {name=l71 lab=VCMI}
+C {lab_pin.sym} 640 1050 0 0 {name=l72 lab=VCMI}
+C {lab_pin.sym} 680 1080 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 680 1050 0 1 {name=l74 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 990 1050 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {VCMI decoupling, about 2 pF} 930 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 990 1020 0 1 {name=l75 lab=VCMI}
+C {lab_pin.sym} 990 1080 0 1 {name=l76 lab=VSS}
+T {power-down clamps} -60 1270 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min length, VCMI to VSS in power-down} -60 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1370 0 1 {name=l77 lab=VCMI}
+C {lab_pin.sym} -20 1400 0 0 {name=l78 lab=PD}
+C {lab_pin.sym} 20 1430 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 20 1400 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 330 1400 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min length, VBCM to VDD in power-down} 270 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 1370 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 310 1400 0 0 {name=l82 lab=pdb}
+C {lab_pin.sym} 350 1430 0 1 {name=l83 lab=VBCM}
+C {lab_pin.sym} 350 1400 0 1 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1400 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min length, holds the zero-current state} 600 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 1370 0 1 {name=l85 lab=vn}
+C {lab_pin.sym} 640 1400 0 0 {name=l86 lab=PD}
+C {lab_pin.sym} 680 1430 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 680 1400 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 990 1400 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min length, holds the zero-current state} 930 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1010 1370 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 970 1400 0 0 {name=l90 lab=pdb}
+C {lab_pin.sym} 1010 1430 0 1 {name=l91 lab=vp}
+C {lab_pin.sym} 1010 1400 0 1 {name=l92 lab=VDD}
+T {start-up} -60 1620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1750 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {start-up header, off in power-down} -60 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1720 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} -20 1750 0 0 {name=l94 lab=PD}
+C {lab_pin.sym} 20 1780 0 1 {name=l95 lab=sx}
+C {lab_pin.sym} 20 1750 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 330 1750 0 0 {name=M24 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long, weak pull-up of x} 270 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 1720 0 1 {name=l97 lab=sx}
+C {lab_pin.sym} 310 1750 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 350 1780 0 1 {name=l99 lab=x}
+C {lab_pin.sym} 350 1750 0 1 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1750 0 0 {name=M25 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls x low once vn rises} 600 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 1720 0 1 {name=l101 lab=x}
+C {lab_pin.sym} 640 1750 0 0 {name=l102 lab=vn}
+C {lab_pin.sym} 680 1780 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 680 1750 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 990 1750 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min length, x low in power-down} 930 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1010 1720 0 1 {name=l105 lab=x}
+C {lab_pin.sym} 970 1750 0 0 {name=l106 lab=PD}
+C {lab_pin.sym} 1010 1780 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1010 1750 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1750 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min length, pulls vp low at start} 1260 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 1720 0 1 {name=l109 lab=vp}
+C {lab_pin.sym} 1300 1750 0 0 {name=l110 lab=x}
+C {lab_pin.sym} 1340 1780 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1340 1750 0 1 {name=l112 lab=VSS}
