@@ -8,15 +8,12 @@ ota1 loop stability in phase 2
 
 vsup vdd 0 {vdd}
 vpd pd 0 0
-ib1 ib1 0 10u
-ib2 ib2 0 5u
-vcmi cmi 0 0.3
+xbias vdd 0 pd ib1 ib2 cmi bcm bias
 vcm ncm 0 {vcm}
 vrefp refp 0 {vcm+vref/2}
 vrefn refn 0 {vcm-vref/2}
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
-vbcm bcm 0 {vdd-0.55}
 
 * phase-2 state with D = 1
 vhi hi 0 {vdd}
