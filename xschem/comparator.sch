@@ -14,6 +14,8 @@ C {ipin.sym} -400 -560 0 0 {name=p7 lab=PD}
 C {opin.sym} -400 -520 0 0 {name=p8 lab=D}
 C {opin.sym} -400 -480 0 0 {name=p9 lab=DB}
 C {opin.sym} -400 -440 0 0 {name=p10 lab=DOUT}
+T {strobe high evaluates, low precharges; the tail is also held off by reset and power-down} -400 -1000 0 0 0.3 0.3 {}
+T {both latch outputs see identical inverters, so the sr latch state cannot bias a small decision} -400 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=STROBE}
