@@ -1,12 +1,13 @@
 first integrator settling
 * integ1 loaded by integ2, clocked by the clock generator, decision held at D = 0.
 * After reset the first phase 2 steps x1 from 0 to +0.25 V; that phase 2 is
-* stretched to 400 ns so the settled value is known
+* stretched to 400 ns so the settled value is known. The supply ramps up from
+* 0 V with uic, because the operating point does not converge at slow_cold
 
 .include spice/integ1.spice
 .include spice/integ2.spice
 
-vsup vdd 0 {vdd}
+vsup vdd 0 pwl(0 0 20n {vdd})
 vmid mid 0 {vdd/2}
 vpd pdin 0 0
 rpd pdin pd 1k
@@ -47,7 +48,7 @@ xint2 vdd 0 x1p x1n refp refn ncm cmi bcm ib2 pd x2p x2n
 
 .control
 save v(x1p) v(x1n) v(p2d) v(p2) v(mid)
-tran 1n 1450n
+tran 1n 1450n uic
 let x1 = v(x1p)-v(x1n)
 meas tran t_edge when v(p2d)=v(mid) rise=1 from=1000n
 meas tran x1_before find x1 at=995n

@@ -40,7 +40,8 @@ cwcmc cmcn 0 5f
 xint1 vdd 0 inp inn refp refn ncm cmi bcm ib1 pd outp outn x1p x1n
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo integ1
 
-xcmp vdd 0 outp outn lo lo lo dd ddb dout comparator
+* comparator preset and idle, as its inputs see it outside the strobe
+xcmp vdd 0 outp outn lo hi lo dd ddb dout comparator
 
 * dc operating point only: virtual grounds to VCMI, output common mode servo
 rdp vgp cmi 1e8

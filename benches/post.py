@@ -9,10 +9,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import numpy as np  # noqa: E402
+
 from rinzo import measure, records  # noqa: E402
 
 PERIOD = records.CLOCK_PERIOD_S
-RESET_CYCLES = 5
+RESET_CYCLES = 8
 CYCLE0 = RESET_CYCLES * PERIOD
 
 
@@ -40,13 +42,41 @@ def sine(folder, vdd):
     print(f"error_pct = {measure.sine_error_pct(dout, vin_fs):.4f}")
 
 
+def wake(folder, vdd):
+    names = ["x1p", "x1n", "x2p", "x2n", "dout"]
+    powered_down = records.read_wrdata(folder / "wake_pd.txt", names)
+    reference = records.read_wrdata(folder / "wake_ref.txt", names)
+    pd_fall = 20.075e-6
+    cycle0 = 22.1e-6
+
+    # no figure unless both runs make the same first 32 decisions after reset
+    mid_phase2 = records.cycle_instants(cycle0, 32, 0.75)
+    decisions = [records.logic(records.sample(run, "dout", mid_phase2), vdd) for run in (powered_down, reference)]
+    if not (decisions[0] == decisions[1]).all():
+        raise ValueError(f"the first 32 decisions differ at cycles {list((decisions[0] != decisions[1]).nonzero()[0])}")
+
+    end_phase2 = records.cycle_instants(0.0, 253, -0.005)
+    end_phase2 = end_phase2[end_phase2 > pd_fall]
+    within = np.ones(end_phase2.size, dtype=bool)
+    for name in names[:4]:
+        settled = records.sample(reference, name, end_phase2)
+        waking = records.sample(powered_down, name, end_phase2)
+        within &= np.abs(waking - settled) <= 0.01 * np.abs(settled)
+    if not within[-1]:
+        raise ValueError("the outputs are still outside 1% at the end of the record")
+    outside = np.nonzero(~within)[0]
+    first_good = 0 if outside.size == 0 else outside[-1] + 1
+    print(f"wake_us = {(end_phase2[first_good] - pd_fall) * 1e6:.4f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("dc", "sine"):
-        print("usage: post.py dc|sine", file=sys.stderr)
+    modes = {"dc": dc, "sine": sine, "wake": wake}
+    if len(argv) != 2 or argv[1] not in modes:
+        print("usage: post.py dc|sine|wake", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else Path(".")
-        {"dc": dc, "sine": sine}[argv[1]](folder, environment("SIGNOFF_VDD"))
+        modes[argv[1]](folder, environment("SIGNOFF_VDD"))
     except ValueError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1

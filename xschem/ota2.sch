@@ -151,19 +151,19 @@ C {lab_pin.sym} 1260 600 0 0 {name=l90 lab=CMC}
 C {lab_pin.sym} 1300 570 0 1 {name=l91 lab=VDDO}
 C {lab_pin.sym} 1300 600 0 1 {name=l92 lab=VDD}
 T {load driven by CMFB} 1340 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RZA w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RZA w=0.5e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 1 {name=l93 lab=XA}
 C {lab_pin.sym} 1600 630 0 1 {name=l94 lab=CZA}
 T {nulling resistor, zero near the output pole} 1660 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCA model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCA model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l95 lab=CZA}
 C {lab_pin.sym} 0 830 0 1 {name=l96 lab=OUTP}
 T {Miller capacitor} 60 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 800 0 0 {name=RZB w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 800 0 0 {name=RZB w=0.5e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 770 0 1 {name=l97 lab=XB}
 C {lab_pin.sym} 320 830 0 1 {name=l98 lab=CZB}
 T {nulling resistor} 380 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 800 0 0 {name=CCB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 800 0 0 {name=CCB model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 770 0 1 {name=l99 lab=CZB}
 C {lab_pin.sym} 640 830 0 1 {name=l100 lab=OUTN}
 T {Miller capacitor} 700 840 0 0 0.15 0.15 {}

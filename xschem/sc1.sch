@@ -198,197 +198,221 @@ C {lab_pin.sym} 1900 600 0 0 {name=l108 lab=P2}
 C {lab_pin.sym} 1940 630 0 1 {name=l109 lab=VGP}
 C {lab_pin.sym} 1940 600 0 1 {name=l110 lab=VSS}
 T {cross-coupled: x1 minus g x2} 1980 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 600 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 570 0 1 {name=l111 lab=VGN}
-C {lab_pin.sym} 2220 600 0 0 {name=l112 lab=R}
-C {lab_pin.sym} 2260 630 0 1 {name=l113 lab=VCMI}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 600 0 0 {name=MKG1P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 570 0 1 {name=l111 lab=GAP}
+C {lab_pin.sym} 2220 600 0 0 {name=l112 lab=PK}
+C {lab_pin.sym} 2260 630 0 1 {name=l113 lab=VCM}
 C {lab_pin.sym} 2260 600 0 1 {name=l114 lab=VSS}
-T {reset ties the OTA input to VCMI} 2300 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MKVP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l115 lab=VGN}
+T {parks at VCM in power-down} 2300 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MKG2P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l115 lab=GBP}
 C {lab_pin.sym} -20 800 0 0 {name=l116 lab=PK}
 C {lab_pin.sym} 20 830 0 1 {name=l117 lab=VCM}
 C {lab_pin.sym} 20 800 0 1 {name=l118 lab=VSS}
 T {parks at VCM in power-down} 60 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 800 0 0 {name=CU1N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l119 lab=A1N}
-C {lab_pin.sym} 320 830 0 1 {name=l120 lab=BN}
-T {Cs1 unit 0.25 pF} 380 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 800 0 0 {name=CU2N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 770 0 1 {name=l121 lab=A2N}
-C {lab_pin.sym} 640 830 0 1 {name=l122 lab=BN}
-T {Cs1 unit 0.25 pF} 700 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 800 0 0 {name=CI1N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 770 0 1 {name=l123 lab=VGP}
-C {lab_pin.sym} 960 830 0 1 {name=l124 lab=OUTN}
-T {Ci1 unit, four make 1 pF} 1020 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 800 0 0 {name=CI2N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 770 0 1 {name=l125 lab=VGP}
-C {lab_pin.sym} 1280 830 0 1 {name=l126 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=CI3N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 770 0 1 {name=l127 lab=VGP}
-C {lab_pin.sym} 1600 830 0 1 {name=l128 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1920 800 0 0 {name=CI4N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 770 0 1 {name=l129 lab=VGP}
-C {lab_pin.sym} 1920 830 0 1 {name=l130 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 2240 800 0 0 {name=CGN model=cap_cmim w=1.41e-6 l=1.41e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2240 770 0 1 {name=l131 lab=GAN}
-C {lab_pin.sym} 2240 830 0 1 {name=l132 lab=GBN}
-T {Cg 3.2 fF, resonator g = 3.2e-3} 2300 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MI1NN l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l133 lab=A1N}
-C {lab_pin.sym} -20 1000 0 0 {name=l134 lab=P1DI}
-C {lab_pin.sym} 20 1030 0 1 {name=l135 lab=INN}
-C {lab_pin.sym} 20 1000 0 1 {name=l136 lab=VSS}
-T {1.5 kohm over VCM +- 0.25 V at slow_cold, 1 um fingers} 60 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=MI1NP l=0.5u w=23u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1030 0 1 {name=l137 lab=A1N}
-C {lab_pin.sym} 300 1000 0 0 {name=l138 lab=P1DIB}
-C {lab_pin.sym} 340 970 0 1 {name=l139 lab=INN}
-C {lab_pin.sym} 340 1000 0 1 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MI2NN l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 970 0 1 {name=l141 lab=A2N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 770 0 1 {name=l119 lab=VGN}
+C {lab_pin.sym} 300 800 0 0 {name=l120 lab=R}
+C {lab_pin.sym} 340 830 0 1 {name=l121 lab=VCMI}
+C {lab_pin.sym} 340 800 0 1 {name=l122 lab=VSS}
+T {reset ties the OTA input to VCMI} 380 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 800 0 0 {name=MKVP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 770 0 1 {name=l123 lab=VGN}
+C {lab_pin.sym} 620 800 0 0 {name=l124 lab=PK}
+C {lab_pin.sym} 660 830 0 1 {name=l125 lab=VCM}
+C {lab_pin.sym} 660 800 0 1 {name=l126 lab=VSS}
+T {parks at VCM in power-down} 700 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 960 800 0 0 {name=CU1N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 770 0 1 {name=l127 lab=A1N}
+C {lab_pin.sym} 960 830 0 1 {name=l128 lab=BN}
+T {Cs1 unit 0.25 pF} 1020 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 800 0 0 {name=CU2N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 770 0 1 {name=l129 lab=A2N}
+C {lab_pin.sym} 1280 830 0 1 {name=l130 lab=BN}
+T {Cs1 unit 0.25 pF} 1340 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=CI1N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 770 0 1 {name=l131 lab=VGP}
+C {lab_pin.sym} 1600 830 0 1 {name=l132 lab=OUTN}
+T {Ci1 unit, four make 1 pF} 1660 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 800 0 0 {name=CI2N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 770 0 1 {name=l133 lab=VGP}
+C {lab_pin.sym} 1920 830 0 1 {name=l134 lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 2240 800 0 0 {name=CI3N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 770 0 1 {name=l135 lab=VGP}
+C {lab_pin.sym} 2240 830 0 1 {name=l136 lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CI4N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 1 {name=l137 lab=VGP}
+C {lab_pin.sym} 0 1030 0 1 {name=l138 lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 320 1000 0 0 {name=CGN model=cap_cmim w=1.41e-6 l=1.41e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=l139 lab=GAN}
+C {lab_pin.sym} 320 1030 0 1 {name=l140 lab=GBN}
+T {Cg 3.2 fF, resonator g = 3.2e-3} 380 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MI1NN l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 970 0 1 {name=l141 lab=A1N}
 C {lab_pin.sym} 620 1000 0 0 {name=l142 lab=P1DI}
 C {lab_pin.sym} 660 1030 0 1 {name=l143 lab=INN}
 C {lab_pin.sym} 660 1000 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MI2NP l=0.5u w=23u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1030 0 1 {name=l145 lab=A2N}
+T {1.5 kohm over VCM +- 0.25 V at slow_cold, 1 um fingers} 700 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MI1NP l=0.5u w=23u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1030 0 1 {name=l145 lab=A1N}
 C {lab_pin.sym} 940 1000 0 0 {name=l146 lab=P1DIB}
 C {lab_pin.sym} 980 970 0 1 {name=l147 lab=INN}
 C {lab_pin.sym} 980 1000 0 1 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=MZ1NN l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 970 0 1 {name=l149 lab=A1N}
-C {lab_pin.sym} 1260 1000 0 0 {name=l150 lab=P1DZ}
-C {lab_pin.sym} 1300 1030 0 1 {name=l151 lab=VCM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=MI2NN l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 970 0 1 {name=l149 lab=A2N}
+C {lab_pin.sym} 1260 1000 0 0 {name=l150 lab=P1DI}
+C {lab_pin.sym} 1300 1030 0 1 {name=l151 lab=INN}
 C {lab_pin.sym} 1300 1000 0 1 {name=l152 lab=VSS}
-T {zero-input test sample} 1340 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MZ1NP l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1030 0 1 {name=l153 lab=A1N}
-C {lab_pin.sym} 1580 1000 0 0 {name=l154 lab=P1DZB}
-C {lab_pin.sym} 1620 970 0 1 {name=l155 lab=VCM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MI2NP l=0.5u w=23u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1030 0 1 {name=l153 lab=A2N}
+C {lab_pin.sym} 1580 1000 0 0 {name=l154 lab=P1DIB}
+C {lab_pin.sym} 1620 970 0 1 {name=l155 lab=INN}
 C {lab_pin.sym} 1620 1000 0 1 {name=l156 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1000 0 0 {name=MZ2NN l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 970 0 1 {name=l157 lab=A2N}
-C {lab_pin.sym} 1900 1000 0 0 {name=l158 lab=P1DM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1000 0 0 {name=MZ1NN l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 970 0 1 {name=l157 lab=A1N}
+C {lab_pin.sym} 1900 1000 0 0 {name=l158 lab=P1DZ}
 C {lab_pin.sym} 1940 1030 0 1 {name=l159 lab=VCM}
 C {lab_pin.sym} 1940 1000 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1000 0 0 {name=MZ2NP l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1030 0 1 {name=l161 lab=A2N}
-C {lab_pin.sym} 2220 1000 0 0 {name=l162 lab=P1DMB}
+T {zero-input test sample} 1980 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1000 0 0 {name=MZ1NP l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 1030 0 1 {name=l161 lab=A1N}
+C {lab_pin.sym} 2220 1000 0 0 {name=l162 lab=P1DZB}
 C {lab_pin.sym} 2260 970 0 1 {name=l163 lab=VCM}
 C {lab_pin.sym} 2260 1000 0 1 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MH1N l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l165 lab=A1N}
-C {lab_pin.sym} -20 1200 0 0 {name=l166 lab=P1DH}
-C {lab_pin.sym} 20 1230 0 1 {name=l167 lab=VREFN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MZ2NN l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l165 lab=A2N}
+C {lab_pin.sym} -20 1200 0 0 {name=l166 lab=P1DM}
+C {lab_pin.sym} 20 1230 0 1 {name=l167 lab=VCM}
 C {lab_pin.sym} 20 1200 0 1 {name=l168 lab=VSS}
-T {half-scale test sample of VREFN} 60 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1200 0 0 {name=MRP1N l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1230 0 1 {name=l169 lab=A1N}
-C {lab_pin.sym} 300 1200 0 0 {name=l170 lab=P2DNB}
-C {lab_pin.sym} 340 1170 0 1 {name=l171 lab=VREFP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1200 0 0 {name=MZ2NP l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1230 0 1 {name=l169 lab=A2N}
+C {lab_pin.sym} 300 1200 0 0 {name=l170 lab=P1DMB}
+C {lab_pin.sym} 340 1170 0 1 {name=l171 lab=VCM}
 C {lab_pin.sym} 340 1200 0 1 {name=l172 lab=VDD}
-T {pmos only, VREFP is high, 1.5 kohm} 380 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=MRN1N l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=MH1N l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1170 0 1 {name=l173 lab=A1N}
-C {lab_pin.sym} 620 1200 0 0 {name=l174 lab=P2DP}
+C {lab_pin.sym} 620 1200 0 0 {name=l174 lab=P1DH}
 C {lab_pin.sym} 660 1230 0 1 {name=l175 lab=VREFN}
 C {lab_pin.sym} 660 1200 0 1 {name=l176 lab=VSS}
-T {nmos only, VREFN is low} 700 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1200 0 0 {name=MKA1N l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1170 0 1 {name=l177 lab=A1N}
-C {lab_pin.sym} 940 1200 0 0 {name=l178 lab=PK}
-C {lab_pin.sym} 980 1230 0 1 {name=l179 lab=VCM}
-C {lab_pin.sym} 980 1200 0 1 {name=l180 lab=VSS}
-T {parks at VCM in power-down} 1020 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1200 0 0 {name=MRP2N l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1230 0 1 {name=l181 lab=A2N}
-C {lab_pin.sym} 1260 1200 0 0 {name=l182 lab=P2DNB}
-C {lab_pin.sym} 1300 1170 0 1 {name=l183 lab=VREFP}
-C {lab_pin.sym} 1300 1200 0 1 {name=l184 lab=VDD}
-T {pmos only, VREFP is high, 1.5 kohm} 1340 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MRN2N l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l185 lab=A2N}
-C {lab_pin.sym} 1580 1200 0 0 {name=l186 lab=P2DP}
-C {lab_pin.sym} 1620 1230 0 1 {name=l187 lab=VREFN}
+T {half-scale test sample of VREFN} 700 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MRP1N l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1230 0 1 {name=l177 lab=A1N}
+C {lab_pin.sym} 940 1200 0 0 {name=l178 lab=P2DNB}
+C {lab_pin.sym} 980 1170 0 1 {name=l179 lab=VREFP}
+C {lab_pin.sym} 980 1200 0 1 {name=l180 lab=VDD}
+T {pmos only, VREFP is high, 1.5 kohm} 1020 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 0 {name=MRN1N l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1170 0 1 {name=l181 lab=A1N}
+C {lab_pin.sym} 1260 1200 0 0 {name=l182 lab=P2DP}
+C {lab_pin.sym} 1300 1230 0 1 {name=l183 lab=VREFN}
+C {lab_pin.sym} 1300 1200 0 1 {name=l184 lab=VSS}
+T {nmos only, VREFN is low} 1340 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MKA1N l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l185 lab=A1N}
+C {lab_pin.sym} 1580 1200 0 0 {name=l186 lab=PK}
+C {lab_pin.sym} 1620 1230 0 1 {name=l187 lab=VCM}
 C {lab_pin.sym} 1620 1200 0 1 {name=l188 lab=VSS}
-T {nmos only, VREFN is low} 1660 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1200 0 0 {name=MKA2N l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1170 0 1 {name=l189 lab=A2N}
-C {lab_pin.sym} 1900 1200 0 0 {name=l190 lab=PK}
-C {lab_pin.sym} 1940 1230 0 1 {name=l191 lab=VCM}
-C {lab_pin.sym} 1940 1200 0 1 {name=l192 lab=VSS}
-T {parks at VCM in power-down} 1980 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1200 0 0 {name=MB1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 1170 0 1 {name=l193 lab=BN}
-C {lab_pin.sym} 2220 1200 0 0 {name=l194 lab=P1}
-C {lab_pin.sym} 2260 1230 0 1 {name=l195 lab=VCMI}
+T {parks at VCM in power-down} 1660 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1200 0 0 {name=MRP2N l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 1230 0 1 {name=l189 lab=A2N}
+C {lab_pin.sym} 1900 1200 0 0 {name=l190 lab=P2DNB}
+C {lab_pin.sym} 1940 1170 0 1 {name=l191 lab=VREFP}
+C {lab_pin.sym} 1940 1200 0 1 {name=l192 lab=VDD}
+T {pmos only, VREFP is high, 1.5 kohm} 1980 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1200 0 0 {name=MRN2N l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1170 0 1 {name=l193 lab=A2N}
+C {lab_pin.sym} 2220 1200 0 0 {name=l194 lab=P2DP}
+C {lab_pin.sym} 2260 1230 0 1 {name=l195 lab=VREFN}
 C {lab_pin.sym} 2260 1200 0 1 {name=l196 lab=VSS}
-T {min length works at VCMI} 2300 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MB2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l197 lab=BN}
-C {lab_pin.sym} -20 1400 0 0 {name=l198 lab=P2}
-C {lab_pin.sym} 20 1430 0 1 {name=l199 lab=VGP}
+T {nmos only, VREFN is low} 2300 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MKA2N l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l197 lab=A2N}
+C {lab_pin.sym} -20 1400 0 0 {name=l198 lab=PK}
+C {lab_pin.sym} 20 1430 0 1 {name=l199 lab=VCM}
 C {lab_pin.sym} 20 1400 0 1 {name=l200 lab=VSS}
-T {virtual-ground switch} 60 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1400 0 0 {name=MKBN l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {parks at VCM in power-down} 60 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1400 0 0 {name=MB1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1370 0 1 {name=l201 lab=BN}
-C {lab_pin.sym} 300 1400 0 0 {name=l202 lab=PK}
-C {lab_pin.sym} 340 1430 0 1 {name=l203 lab=VCM}
+C {lab_pin.sym} 300 1400 0 0 {name=l202 lab=P1}
+C {lab_pin.sym} 340 1430 0 1 {name=l203 lab=VCMI}
 C {lab_pin.sym} 340 1400 0 1 {name=l204 lab=VSS}
-T {parks at VCM in power-down} 380 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1400 0 0 {name=MG1NN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1370 0 1 {name=l205 lab=GAN}
-C {lab_pin.sym} 620 1400 0 0 {name=l206 lab=P1D}
-C {lab_pin.sym} 660 1430 0 1 {name=l207 lab=X2N}
+T {min length works at VCMI} 380 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1400 0 0 {name=MB2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1370 0 1 {name=l205 lab=BN}
+C {lab_pin.sym} 620 1400 0 0 {name=l206 lab=P2}
+C {lab_pin.sym} 660 1430 0 1 {name=l207 lab=VGP}
 C {lab_pin.sym} 660 1400 0 1 {name=l208 lab=VSS}
-T {3 fF, smallest useful switch} 700 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1400 0 0 {name=MG1NP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1430 0 1 {name=l209 lab=GAN}
-C {lab_pin.sym} 940 1400 0 0 {name=l210 lab=P1DB}
-C {lab_pin.sym} 980 1370 0 1 {name=l211 lab=X2N}
-C {lab_pin.sym} 980 1400 0 1 {name=l212 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1400 0 0 {name=MG2NN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {virtual-ground switch} 700 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1400 0 0 {name=MKBN l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1370 0 1 {name=l209 lab=BN}
+C {lab_pin.sym} 940 1400 0 0 {name=l210 lab=PK}
+C {lab_pin.sym} 980 1430 0 1 {name=l211 lab=VCM}
+C {lab_pin.sym} 980 1400 0 1 {name=l212 lab=VSS}
+T {parks at VCM in power-down} 1020 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1400 0 0 {name=MG1NN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1370 0 1 {name=l213 lab=GAN}
-C {lab_pin.sym} 1260 1400 0 0 {name=l214 lab=P2D}
-C {lab_pin.sym} 1300 1430 0 1 {name=l215 lab=VCM}
+C {lab_pin.sym} 1260 1400 0 0 {name=l214 lab=P1D}
+C {lab_pin.sym} 1300 1430 0 1 {name=l215 lab=X2N}
 C {lab_pin.sym} 1300 1400 0 1 {name=l216 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MG2NP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 fF, smallest useful switch} 1340 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MG1NP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1430 0 1 {name=l217 lab=GAN}
-C {lab_pin.sym} 1580 1400 0 0 {name=l218 lab=P2DB}
-C {lab_pin.sym} 1620 1370 0 1 {name=l219 lab=VCM}
+C {lab_pin.sym} 1580 1400 0 0 {name=l218 lab=P1DB}
+C {lab_pin.sym} 1620 1370 0 1 {name=l219 lab=X2N}
 C {lab_pin.sym} 1620 1400 0 1 {name=l220 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1400 0 0 {name=MG3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1370 0 1 {name=l221 lab=GBN}
-C {lab_pin.sym} 1900 1400 0 0 {name=l222 lab=P1}
-C {lab_pin.sym} 1940 1430 0 1 {name=l223 lab=VCMI}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1400 0 0 {name=MG2NN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1370 0 1 {name=l221 lab=GAN}
+C {lab_pin.sym} 1900 1400 0 0 {name=l222 lab=P2D}
+C {lab_pin.sym} 1940 1430 0 1 {name=l223 lab=VCM}
 C {lab_pin.sym} 1940 1400 0 1 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1400 0 0 {name=MG4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 1370 0 1 {name=l225 lab=GBN}
-C {lab_pin.sym} 2220 1400 0 0 {name=l226 lab=P2}
-C {lab_pin.sym} 2260 1430 0 1 {name=l227 lab=VGN}
-C {lab_pin.sym} 2260 1400 0 1 {name=l228 lab=VSS}
-T {cross-coupled: x1 minus g x2} 2300 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l229 lab=VGP}
-C {lab_pin.sym} -20 1600 0 0 {name=l230 lab=R}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1400 0 0 {name=MG2NP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 1430 0 1 {name=l225 lab=GAN}
+C {lab_pin.sym} 2220 1400 0 0 {name=l226 lab=P2DB}
+C {lab_pin.sym} 2260 1370 0 1 {name=l227 lab=VCM}
+C {lab_pin.sym} 2260 1400 0 1 {name=l228 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MG3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l229 lab=GBN}
+C {lab_pin.sym} -20 1600 0 0 {name=l230 lab=P1}
 C {lab_pin.sym} 20 1630 0 1 {name=l231 lab=VCMI}
 C {lab_pin.sym} 20 1600 0 1 {name=l232 lab=VSS}
-T {reset ties the OTA input to VCMI} 60 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1600 0 0 {name=MKVN l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1570 0 1 {name=l233 lab=VGP}
-C {lab_pin.sym} 300 1600 0 0 {name=l234 lab=PK}
-C {lab_pin.sym} 340 1630 0 1 {name=l235 lab=VCM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1600 0 0 {name=MG4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1570 0 1 {name=l233 lab=GBN}
+C {lab_pin.sym} 300 1600 0 0 {name=l234 lab=P2}
+C {lab_pin.sym} 340 1630 0 1 {name=l235 lab=VGN}
 C {lab_pin.sym} 340 1600 0 1 {name=l236 lab=VSS}
-T {parks at VCM in power-down} 380 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1600 0 0 {name=MRON l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1570 0 1 {name=l237 lab=OUTP}
-C {lab_pin.sym} 620 1600 0 0 {name=l238 lab=R}
-C {lab_pin.sym} 660 1630 0 1 {name=l239 lab=OUTN}
+T {cross-coupled: x1 minus g x2} 380 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1600 0 0 {name=MKG1N l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1570 0 1 {name=l237 lab=GAN}
+C {lab_pin.sym} 620 1600 0 0 {name=l238 lab=PK}
+C {lab_pin.sym} 660 1630 0 1 {name=l239 lab=VCM}
 C {lab_pin.sym} 660 1600 0 1 {name=l240 lab=VSS}
-T {reset shorts the outputs, CMFB holds VCM} 700 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1600 0 0 {name=MROP l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1630 0 1 {name=l241 lab=OUTP}
-C {lab_pin.sym} 940 1600 0 0 {name=l242 lab=RB}
-C {lab_pin.sym} 980 1570 0 1 {name=l243 lab=OUTN}
-C {lab_pin.sym} 980 1600 0 1 {name=l244 lab=VDD}
+T {parks at VCM in power-down} 700 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1600 0 0 {name=MKG2N l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1570 0 1 {name=l241 lab=GBN}
+C {lab_pin.sym} 940 1600 0 0 {name=l242 lab=PK}
+C {lab_pin.sym} 980 1630 0 1 {name=l243 lab=VCM}
+C {lab_pin.sym} 980 1600 0 1 {name=l244 lab=VSS}
+T {parks at VCM in power-down} 1020 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1600 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1570 0 1 {name=l245 lab=VGP}
+C {lab_pin.sym} 1260 1600 0 0 {name=l246 lab=R}
+C {lab_pin.sym} 1300 1630 0 1 {name=l247 lab=VCMI}
+C {lab_pin.sym} 1300 1600 0 1 {name=l248 lab=VSS}
+T {reset ties the OTA input to VCMI} 1340 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MKVN l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 1 {name=l249 lab=VGP}
+C {lab_pin.sym} 1580 1600 0 0 {name=l250 lab=PK}
+C {lab_pin.sym} 1620 1630 0 1 {name=l251 lab=VCM}
+C {lab_pin.sym} 1620 1600 0 1 {name=l252 lab=VSS}
+T {parks at VCM in power-down} 1660 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1600 0 0 {name=MRON l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1570 0 1 {name=l253 lab=OUTP}
+C {lab_pin.sym} 1900 1600 0 0 {name=l254 lab=R}
+C {lab_pin.sym} 1940 1630 0 1 {name=l255 lab=OUTN}
+C {lab_pin.sym} 1940 1600 0 1 {name=l256 lab=VSS}
+T {reset shorts the outputs, CMFB holds VCM} 1980 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1600 0 0 {name=MROP l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 1630 0 1 {name=l257 lab=OUTP}
+C {lab_pin.sym} 2220 1600 0 0 {name=l258 lab=RB}
+C {lab_pin.sym} 2260 1570 0 1 {name=l259 lab=OUTN}
+C {lab_pin.sym} 2260 1600 0 1 {name=l260 lab=VDD}
