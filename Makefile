@@ -1,8 +1,9 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota1 ota2 cmfb sc1 sc2 comparator clockgen
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test clean
+.PHONY: all netlists test signoff pytest demo switch-sweep clean
 
 all: netlists
 
@@ -13,6 +14,28 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@
+
+test: netlists
+	$(MAKE) signoff
+	$(MAKE) pytest
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pytest:
+	python3 -m pytest -q
+
+demo: netlists
+	signoff sim signoff/rinzo.toml sine --corner tt
+	python3 scripts/plot_sine.py build/signoff/rinzo.sim.sine/spec/sine/tt/sine.txt build/demo/sine.png
+
+switch-sweep:
+	python3 scripts/switch_sweep.py
 
 clean:
 	rm -rf build

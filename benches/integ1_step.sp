@@ -21,14 +21,14 @@ rinn inn0 inn 100
 
 xbias vdd 0 pd ib1 ib2 cmi bcm bias
 
-* clock: 10 MHz, the low half at 1.05 us stretched to 400 ns
+* clock: 10 MHz, the low half that starts at 1 us stretched to 400 ns
 vclk clk0 0 pwl(0 0 50n 0 50.1n {vdd} 100n {vdd} 100.1n 0 150n 0 150.1n {vdd} 200n {vdd} 200.1n 0
 + 250n 0 250.1n {vdd} 300n {vdd} 300.1n 0 350n 0 350.1n {vdd} 400n {vdd} 400.1n 0 450n 0 450.1n {vdd}
 + 500n {vdd} 500.1n 0 550n 0 550.1n {vdd} 600n {vdd} 600.1n 0 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0
 + 750n 0 750.1n {vdd} 800n {vdd} 800.1n 0 850n 0 850.1n {vdd} 900n {vdd} 900.1n 0 950n 0 950.1n {vdd}
 + 1000n {vdd} 1000.1n 0 1400n 0 1400.1n {vdd} 1450n {vdd})
 rclk clk0 clk 100
-vrst rst0 0 pwl(0 {vdd} 960n {vdd} 960.1n 0)
+vrst rst0 0 pwl(0 0 20n {vdd} 925n {vdd} 925.1n 0)
 rrst rst0 rst 1k
 vd d0 0 0
 vdb db0 0 {vdd}

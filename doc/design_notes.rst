@@ -1,0 +1,137 @@
+Design notes
+============
+
+Each entry is a design failure met while the first cut was built, with its
+cause and its fix. Entries marked open are not fixed yet and are listed in
+``signoff/pending`` where a row depends on them.
+
+OTA1
+----
+
+Gain of the first cascode loads
+   The first cut stood each cascode on triode devices whose gates were the
+   two first-stage outputs. The triode resistance was so low that the cascode
+   gained little, and OTA1 reached 56 to 62 dB. The devices under the
+   cascodes now run in saturation with the second stage's length, which keeps
+   the common-mode sensing, raises the cascode's gain and makes the second
+   stage a mirror of them (63.9 dB at tt).
+
+Gain at fast_hot (open)
+   Biased from the bias cell, OTA1 has 58.0 dB at fast_hot, where the
+   reference current is 1.5 times typical. Lowering or raising the cascode
+   bias moved the loss between the input pair and the cascode without
+   recovering it. The fix is a flatter bias current or a longer second stage.
+
+CMC servo of the open-loop bench
+   The 1 Gohm servo resistor that closed the common-mode loop at DC in
+   ``ota1_ac`` dropped 0.6 V at fast_hot, because the PMOS load gates leak
+   about 0.6 nA there, and the output common mode missed VCM. The servo now
+   drives CMC through 1 Mohm behind a 1 F capacitor, and in the loop-gain
+   benches through a 1e9 H choke, which leaves the CMC node free at AC.
+
+Common-mode loop gain read high
+   A series voltage injection at CMC gave a loop gain that never fell below
+   6 dB, because the CMFB capacitors that drive CMC are as large as the gates
+   it feeds. The loop-gain benches combine a voltage and a current injection
+   at each break (Middlebrook's formula). The differential phase margin of
+   OTA1 at tt moved from 77.7 to 69.4 degrees with the same change, before
+   the nulling resistor was lengthened from 3 to 5 um.
+
+Operating point of the loop-gain benches
+   The virtual-ground nodes were held at VCMI through 1e10 ohm, and the
+   input-pair gate leakage pulled them 0.24 V high, which starved the tail.
+   1e8 ohm holds them within a few millivolts and is still far above the
+   capacitive impedance at the frequencies of interest. The capacitor-only
+   nodes of the integrator that is not under test (CMC and the resonator
+   plates) had no operating point either, so that integrator is parked, and
+   ``sc1`` now parks the resonator plates at VCM in power-down.
+
+OTA2
+----
+
+Phase margin of the half copy
+   With its Miller capacitor scaled with the widths (10 um square) OTA2 had
+   57.6 degrees at tt, since its load does not halve. A 12 um square Miller
+   capacitor and a 0.5 by 8 um nulling resistor give 80, 74.7 and 69.2
+   degrees at slow_cold, tt and fast_hot.
+
+Whole modulator
+---------------
+
+Operating point at slow_cold
+   The operating point of every deck that holds the integrators and the clock
+   generator fails at slow_cold, gmin and source stepping included. Those
+   decks ramp the supply, VCM and the reference up from 0 V in 20 ns and run
+   with uic; reset is held for eight cycles, which covers the bias start-up.
+
+Cost of a modulator cycle
+   At reltol 1e-4 one modulator cycle took 7 s of CPU at tt, which would put a
+   sign-off run far beyond its time. At reltol 1e-3 it takes 2.9 s and the
+   first 20 decisions of a dc run are identical, so the whole-modulator decks
+   use 1e-3; the block benches keep 1e-4.
+
+Integrator state at reset release (open)
+   Reset does not hold x1 at zero: the reference is still switched onto Cs1
+   in every phase 2 during reset (the decision is preset to 1), each phase 2
+   kicks x1 by about 16 mV, and the shorted outputs bleed it off slowly. When
+   RST falls, x1 is about 45 mV and x2 about 32 mV instead of 0, while the
+   model starts from zero. Holding the reference switches off while R is high
+   is the intended fix.
+
+Bias
+----
+
+Start-up stuck on at slow_cold
+   The first start-up sense device (1/1 um) could not beat the weak pull-up
+   with its gate at 0.33 V, so the injector stayed on and distorted the
+   reference current. Giving it the core NMOS length (4/2 um) brings the node
+   down to 7 mV at every corner.
+
+VCMI out of range at slow_cold
+   VCMI first came from the reference current through an rppd, which tracks
+   temperature and spread from 0.187 to 0.348 V, below 0.22 V at slow_cold. A
+   diode-connected NMOS at 1.5 times the core current density gives 0.256 to
+   0.345 V and a lower source impedance.
+
+Supply sensitivity (open)
+   IB1 moves about 10% over 1.08 to 1.32 V at tt; longer mirrors did not
+   help. Cascoding the core is the likely fix.
+
+Switches
+--------
+
+Wide fingers
+   A single wide finger has a higher threshold than a 1 um finger, so a
+   transmission gate sized by scaling a 1 um device measured 2.7 kohm where
+   1.49 kohm was predicted. Every mid-rail switch is built from 1 um fingers,
+   and the sweep checks each chosen gate in a direct run.
+
+Comparator and clock generator
+------------------------------
+
+Comparator stuck at D = 1
+   The first SR latch hung directly on the StrongARM outputs, and its gate
+   capacitance depended on the stored state, so one side won every close
+   decision. Identical inverters in front of a NOR latch load both sides
+   equally, and +-50 uV now decides correctly at slow_cold.
+
+Park signal never rose
+   Internal nets named pk and pkb merged with the ports PK and PKB, because
+   SPICE names are not case-sensitive, and shorted the synchroniser onto the
+   output drivers. The internal nets are now park and parkb.
+
+Thin delayed-phase margin
+   Closing the non-overlap loop from P1D and P2D left 50 to 60 ps between a
+   delayed phase falling and the opposite phase rising, and none for the PMOS
+   complements. Feeding the loop from P1DB and P2DB through an inverter and a
+   small MIM capacitor gives at least 0.25 ns at tt and 0.12 ns at fast_hot.
+
+Delayed-phase window
+   With 3 um delay capacitors P1D fell 1.04 ns after P1 at slow_cold, over the
+   1 ns limit. With 2.7 um capacitors it is 0.91 ns at slow_cold and 0.33 ns
+   at fast_hot, against a 0.3 ns minimum, so little margin is left there.
+
+Power-down current of the clock generator
+   Gating the clock with NOR(clkb, PK) kept an internal inverter toggling in
+   power-down (0.77 uA at fast_hot). A NAND at the CLK pin brought it to
+   0.69 uA, most of which is the leakage of the wide output drivers.

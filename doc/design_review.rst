@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked
+concrete cases through it with difference-equation and two-pole models and
+ran no circuit simulation. A second reading of the plan and the specification
+added one more case (C1). Each finding below is stated as its failing case,
+with the fix that the design carries and the run or test that covers it.
+"Pending" means the run exists and its figure is still listed in
+``signoff/pending``; "not built" means the part that would carry the fix does
+not exist yet and is listed there as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A wake-up row that compares a powered-down loop with one that never
+       powered down has no value for any design, because a single-bit loop
+       never forgets a difference.
+     - serious
+     - Both runs hold RST, so every output has one settled value. PD lasts
+       20 us, and the first 32 decisions after RST falls must agree before a
+       figure is given.
+     - ``wake`` bench (``benches/wake.sp`` and its post-processing)
+   * - R2
+     - Power-down that holds charge loses it to leakage, and recovery through
+       the CMFB and the OTA inputs takes longer than 2 us.
+     - serious
+     - Power-down is a reset. Every capacitor is parked at VCM (the
+       resonator plates included), reset ties the OTA inputs to VCMI, and the
+       CMFB refresh capacitors equal the sense capacitors.
+     - ``wake`` bench, PD held 20 us with RST high
+   * - R3
+     - Pairing DOUT with the input of the same edge gives 1.5 to 2.2% FS on an
+       ideal modulator against a 1% limit.
+     - serious
+     - DOUT read at edge m is paired with the input of cycle m - 3 and the
+       first three decimated outputs are dropped.
+     - ``sine`` bench; ``tests/test_measure.py`` (aligned and one-off records)
+   * - R4
+     - An agreement row fitted on the record it is compared with reads 0% for
+       any circuit, and the model had no offset term.
+     - serious
+     - Parameters come from other runs of the same corner; the model carries
+       an input-referred offset.
+     - offset term in ``rinzo.integrator``; the ``selftest`` command fits it
+       from the OTA transfer. The agreement bench is not built.
+   * - R5
+     - OTA2 as a half copy of OTA1 with Cc halved loses 4 to 9 degrees of
+       phase margin, because its feedback factor is higher and its load does
+       not halve.
+     - serious
+     - OTA2 halves the widths only. Its Miller capacitor (12 um square) and
+       nulling resistor (0.5 by 8 um) are sized for its own loop.
+     - ``ota2_stb`` bench
+   * - R6
+     - Single-pole settling with 60 degrees of margin misses 0.05% in 40 ns.
+     - serious
+     - Two-pole budget with GBW of at least 75 MHz and at least 65 degrees at
+       slow_cold, switch resistance in the loop.
+     - ``integ1_step`` and ``ota1_stb`` benches at every corner
+   * - R7
+     - The whole-modulator runs of the rows overrun the CI time.
+     - serious
+     - The cost of one modulator cycle is measured and recorded in the
+       README, the records are cut to the lengths of the rows, and the
+       modulator decks run at reltol 1e-3, which gives the same decisions as
+       1e-4 at 2.5 times the speed.
+     - README, section on run cost
+   * - R8
+     - The self-test logic's clock, ungated in power-down, draws about 7 uA.
+     - serious
+     - An integrated clock gate stops it on PD and on done.
+     - not built (self-test logic)
+   * - R9
+     - The SNDR margin was thinner than budgeted at fast_hot.
+     - minor
+     - Budget recomputed at fast_hot; tone and seed fixed; budget-limit
+       parameters give at least 70.5 dB in the model.
+     - ``tests/test_model.py``; the ``sndr`` bench is not built
+   * - R10
+     - Integrating OTA noise over the band alone understates sampled thermal
+       noise about 14 times.
+     - minor
+     - The model applies the closed-loop noise bandwidth to thermal noise and
+       the band to flicker noise.
+     - ``rinzo.loop.noise_terms_v2`` and its test
+   * - R11
+     - An unclipped model keeps oscillating after an overload.
+     - minor
+     - States are clipped at the fitted swing.
+     - overload test in ``tests/test_model.py``
+   * - R12
+     - PD released late in phase 1 could shorten a phase.
+     - minor
+     - PD is synchronised to the falling edge of CLK with two flip-flops and
+       gates CLK at the first gate; every phase output is forced low while
+       the synchronised PD is high.
+     - ``wake`` bench; clock generator runs recorded in the design notes
+   * - R13
+     - Resetting by shorting Ci puts the PMOS input pair at VCM, where it cuts
+       off at slow_cold.
+     - minor
+     - Reset shorts the two outputs together and ties both OTA inputs to VCMI.
+     - ``wake`` and ``selftest`` benches at slow_cold
+   * - R14
+     - DOUT with only a maximum delay makes the logic's hold check empty.
+     - minor
+     - DOUT's input delay is bounded on both sides.
+     - not built (self-test logic)
+   * - R15
+     - The Cs2 sampling switch carries VCM +- 0.34 V, beyond the range the
+       switch budget covered.
+     - minor
+     - Budget extended to +- 0.35 V and 3 kohm; the switch is a 5 and 12 um
+       transmission gate at L = 0.5 um.
+     - switch sweep, ``make switch-sweep``, recorded in ``doc/switch_sweep.md``
+   * - R16
+     - The specification's 0.5 pF and 1 pF in the second integrator would put
+       the resonator capacitor below the smallest MIM.
+     - minor
+     - The named capacitors are the first integrator's; the second uses
+       0.125 pF and 0.5 pF.
+     - capacitor sizes read from the netlist by the ``selftest`` command
+   * - P1
+     - With both noise-transfer zeros at DC the ideal loop reaches only about
+       70 dB at -6 dBFS.
+     - serious
+     - A resonator capacitor of 3.2 fF feeds x2 back into the first
+       integrator.
+     - SQNR known-answer tests in ``tests/test_model.py``
+   * - P2
+     - The 74 dB stretch row lies above what this loop and Cs1 reach at 85 C.
+     - minor
+     - Kept as a stretch row, expected to stay unmet.
+     - stretch row ``sndr_stretch``
+   * - P3
+     - A minimum-length transmission gate at mid-rail is off at slow_cold.
+     - serious
+     - Mid-rail switches are 0.5 um long, built from 1 um fingers; switches
+       at VCMI are minimum-length NMOS.
+     - switch sweep
+   * - P4
+     - The end-of-slewing expression of the reference is not dimensionally
+       consistent.
+     - minor
+     - The model uses the standard piecewise form.
+     - forced-slew known-answer test
+   * - P5
+     - A switched-capacitor CMFB inside the OTA cell leaves a capacitor-only
+       node with no operating point in an AC bench.
+     - minor
+     - The CMFB is its own cell; AC benches close the common-mode loop at DC
+       only, through a servo behind a 1e9 H choke.
+     - ``ota1_ac``, ``ota1_stb``, ``ota2_stb``
+   * - P6
+     - After reset the first decision rests on offset and noise.
+     - minor
+     - RST presets D = 1 and suppresses the first strobe; the model starts the
+       same way.
+     - ``selftest`` command, clock generator runs
+   * - C1
+     - In power-down the parked nodes sit at VCM, so current can flow from the
+       VCM and reference pins through long devices to VSS, and a stopped
+       two-phase generator leaves one phase on; a row that counts VDD current
+       alone would not see it.
+     - serious
+     - Every phase output is forced low in power-down, the VCMI and
+       virtual-ground switches are minimum length, the OTA output stages have
+       minimum-length footers and headers, and the ``pd`` bench also prints
+       the current that every bench pin delivers.
+     - ``pd`` bench, project row ``pd_pins``
