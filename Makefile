@@ -3,7 +3,7 @@ CELLS := bias ota1 ota2 cmfb sc1 sc2 comparator clockgen
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff pytest demo switch-sweep clean
+.PHONY: all netlists test signoff pytest demo switch-sweep cycle-cost clean
 
 all: netlists
 
@@ -39,3 +39,7 @@ switch-sweep:
 
 clean:
 	rm -rf build
+
+.PHONY: cycle-cost
+cycle-cost: netlists
+	python3 scripts/cycle_cost.py
