@@ -194,6 +194,8 @@ def gain_fit(vid, out, swing_limit_v):
     """A0, gamma1, gamma2 and the swing from one open-loop DC transfer."""
     gain = np.gradient(out, vid)
     a0 = float(np.interp(0.0, out, gain)) if np.all(np.diff(out) > 0) else float(gain.max())
+    if not a0 > 10:
+        raise ValueError(f"the DC transfer shows a gain of {a0:.3g}, no amplifier")
     usable = (gain > 0.1 * a0) & (np.abs(out) <= swing_limit_v)
     if usable.sum() < 10:
         raise ValueError("the DC transfer has too few points in its linear range")
@@ -209,8 +211,12 @@ def step_fit(time, wave, start, stop):
     """Slew rate (V/us) and settling time constant (ns) of one step."""
     window = (time >= start) & (time <= stop)
     t, v = time[window], wave[window]
+    if t.size < 10:
+        raise ValueError("the step window holds too few points")
     final = v[-1]
     step = final - v[0]
+    if step == 0:
+        raise ValueError("the record holds no step")
     slope = np.abs(np.gradient(v, t)).max()
     error = np.abs(v - final) / abs(step)
     tail = (error < 0.02) & (error > 2e-4) & (t > t[np.argmax(error < 0.05)])

@@ -70,13 +70,16 @@ Cost of a modulator cycle
    first 20 decisions of a dc run are identical, so the whole-modulator decks
    use 1e-3; the block benches keep 1e-4.
 
-Integrator state at reset release (open)
-   Reset does not hold x1 at zero: the reference is still switched onto Cs1
+Integrator state at reset release
+   Reset did not hold x1 at zero: the reference was still switched onto Cs1
    in every phase 2 during reset (the decision is preset to 1), each phase 2
-   kicks x1 by about 16 mV, and the shorted outputs bleed it off slowly. When
-   RST falls, x1 is about 45 mV and x2 about 32 mV instead of 0, while the
-   model starts from zero. Holding the reference switches off while R is high
-   is the intended fix.
+   kicked x1 by about 16 mV, and the shorted outputs bled it off slowly. When
+   RST fell, x1 was about 45 mV and x2 about 32 mV instead of 0, while the
+   model starts from zero. The clock generator now holds both reference
+   phases off until the first phase 1 after RST falls (the flip-flop that
+   also arms the strobe), and x1 is 3 uV at the same point. RST must
+   therefore fall in phase 2, as the model assumes: released in phase 1 it
+   costs one more forced decision.
 
 Bias
 ----

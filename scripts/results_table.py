@@ -1,0 +1,98 @@
+"""Writes the README's table of results from the spec table of one sign-off run.
+
+Usage: python3 scripts/results_table.py RUN_FOLDER "run description"
+
+RUN_FOLDER is the folder that `signoff run` leaves (build/signoff/rinzo). The
+table and its caption replace what stands between the results markers of
+README.md. Rows are named as in the limits, and a row listed in
+signoff/pending is marked so.
+"""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+
+
+def rows():
+    limits = tomllib.loads((ROOT / "signoff/rinzo.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff/rinzo.toml").read_text())
+    return limits["spec"] + config.get("spec", [])
+
+
+def pending_keys():
+    keys = set()
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if line.strip():
+            keys.add(line.split()[0])
+    return keys
+
+
+def spec_table(folder):
+    """Status and worst value of each row, keyed by the row's description."""
+    text = (folder / "spec/table.md").read_text()
+    found = {}
+    for line in text.splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise ValueError(f"unexpected line in table.md: {line}")
+        about, limit, worst, unit, where, _, _, status = cells
+        found[about] = dict(limit=limit, worst=worst, unit=unit, where=where, status=status)
+    return found
+
+
+def netlists(folder):
+    kinds = {}
+    with open(folder / "spec/values.csv") as handle:
+        for record in csv.DictReader(handle):
+            kinds.setdefault(record["row"], set()).add(record["netlist"])
+    return kinds
+
+
+def table(folder, run):
+    found = spec_table(folder)
+    kinds = netlists(folder)
+    pending = pending_keys()
+    lines = [f"From {run}.", "",
+             "| row | worst figure | limit | where | netlist | status |",
+             "|---|---|---|---|---|---|"]
+    for row in rows():
+        entry = found.get(row["about"])
+        limit = ("at least " + str(row["min"]) if "min" in row else "at most " + str(row["max"])) + " " + row.get("unit", "")
+        listed = f"rinzo:spec:{row['name']}" in pending
+        if entry is None:
+            status = "pending, no figure" if listed else "no figure"
+            lines.append(f"| {row['name']} | | {limit.strip()} | | | {status} |")
+            continue
+        status = entry["status"]
+        if row.get("stretch"):
+            status = "stretch, " + status
+        elif listed:
+            status = "pending, " + status
+        netlist = ", ".join(sorted(kinds.get(row["name"], []))) or "schematic"
+        worst = f"{entry['worst']} {entry['unit']}".strip()
+        lines.append(f"| {row['name']} | {worst} | {limit.strip()} | {entry['where']} | {netlist} | {status} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = Path(argv[1])
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        print("README.md has no results markers", file=sys.stderr)
+        return 1
+    block = f"{BEGIN}\n{table(folder, argv[2])}\n{END}"
+    readme.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,224 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rinzo import records
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+post = load("post")
+selftest = load("selftest")
+
+
+def write_record(path, time, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + names) + "\n")
+        for index, moment in enumerate(time):
+            handle.write(" ".join(f"{value:.9e}" for value in [moment] + [columns[name][index] for name in names]) + "\n")
+
+
+def digital(bits, vdd, period=records.CLOCK_PERIOD_S, start=0.0, edge=0.05):
+    """A logic waveform that holds bits[k] from start + (k + edge) periods."""
+    time, value = [0.0], [vdd * bits[0]]
+    for index, bit in enumerate(bits):
+        moment = start + (index + edge) * period
+        time += [moment, moment + 1e-10]
+        value += [value[-1], vdd * bit]
+    time.append(start + (len(bits) + 1) * period)
+    value.append(value[-1])
+    return np.array(time), np.array(value)
+
+
+# reading records
+
+def test_read_wrdata_columns(tmp_path):
+    write_record(tmp_path / "r.txt", [0.0, 1.0, 2.0], {"a": [1.0, 2.0, 3.0], "b": [0.0, -1.0, -2.0]})
+    record = records.read_wrdata(tmp_path / "r.txt", ["a", "b"])
+    assert record["a"].tolist() == [1.0, 2.0, 3.0]
+    assert record["b"].tolist() == [0.0, -1.0, -2.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time a\n",
+    "time a\n0 1\n1 x\n",
+    "time a\n0 1\n1\n",
+    "time a b\n0 1 2\n",
+    "time a\n1 1\n0 2\n",
+    "time a\n0 nan\n",
+])
+def test_read_wrdata_fails_loudly(tmp_path, text):
+    (tmp_path / "r.txt").write_text(text)
+    with pytest.raises(ValueError):
+        records.read_wrdata(tmp_path / "r.txt", ["a"])
+
+
+def test_read_wrdata_fails_on_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        records.read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+def test_sample_interpolates():
+    record = {"time": np.array([0.0, 1.0, 2.0]), "a": np.array([0.0, 10.0, 30.0])}
+    assert records.sample(record, "a", [0.5, 1.5]).tolist() == [5.0, 20.0]
+
+
+def test_sample_refuses_instants_outside_record():
+    record = {"time": np.array([0.0, 1.0]), "a": np.array([0.0, 1.0])}
+    with pytest.raises(ValueError):
+        records.sample(record, "a", [1.5])
+    with pytest.raises(ValueError):
+        records.sample(record, "a", [])
+
+
+def test_logic_levels():
+    assert records.logic([0.0, 0.2, 1.0, 1.2], 1.2).tolist() == [0, 0, 1, 1]
+    with pytest.raises(ValueError):
+        records.logic([0.6], 1.2)
+    with pytest.raises(ValueError):
+        records.logic([0.0], float("nan"))
+
+
+def test_cycle_instants():
+    assert np.allclose(records.cycle_instants(1e-6, 3, 0.75), [1.075e-6, 1.175e-6, 1.275e-6])
+
+
+# dc and sine figures from bench records
+
+def bench_record(folder, name, bits, vin_fs, cycle0, vdd=1.2):
+    time, dout = digital(np.concatenate([np.ones(8), bits]), vdd, start=cycle0 - 8 * records.CLOCK_PERIOD_S)
+    vind = np.interp(time, records.cycle_instants(cycle0, len(vin_fs), 0.5), vin_fs * 0.5)
+    write_record(folder / name, time, {"dout": dout, "vind": vind, "vrefd": np.full(time.size, 0.5)})
+
+
+def test_dc_figure_of_a_known_stream(tmp_path, monkeypatch, capsys):
+    bits = np.tile([1, 1, 1, 0], 40)[:160].astype(float)
+    bench_record(tmp_path, "dc.txt", bits, np.full(160, 0.5), post.CYCLE0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["post.py", "dc"]) == 0
+    figure = float(capsys.readouterr().out.split("=")[1])
+    assert figure < 1.0
+
+    inverted = 1.0 - bits
+    bench_record(tmp_path, "dc.txt", inverted, np.full(160, 0.5), post.CYCLE0)
+    assert post.main(["post.py", "dc"]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) > 90.0
+
+
+def test_dc_figure_fails_without_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["post.py", "dc"]) == 1
+
+
+# wake-up figure
+
+def wake_records(folder, settle_cycles, flip=None):
+    period = records.CLOCK_PERIOD_S
+    time = np.arange(0, 25.4e-6, period / 4)
+    settled = 0.6 + 0.01 * np.sin(time / period)
+    pd_fall = 20.075e-6
+    settle_time = pd_fall + settle_cycles * period
+    error = np.where(time < settle_time, 0.05, 0.0)
+    bits = np.tile([1, 0], 200)[:260]
+    dout_time, dout = digital(bits, 1.2)
+    reference = np.interp(time, dout_time, dout)
+    powered_down = reference.copy()
+    if flip is not None:
+        moment = 22.1e-6 + (flip + 0.75) * period
+        powered_down = np.where(np.abs(time - moment) < period / 2, 1.2 - reference, reference)
+    columns = {name: settled for name in ["x1p", "x1n", "x2p", "x2n"]}
+    write_record(folder / "wake_ref.txt", time, dict(columns, dout=reference))
+    write_record(folder / "wake_pd.txt", time, {**{name: settled + error for name in ["x1p", "x1n", "x2p", "x2n"]},
+                                                "dout": powered_down})
+
+
+def test_wake_figure_of_known_settling(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    wake_records(tmp_path, 12)
+    assert post.main(["post.py", "wake"]) == 0
+    figure = float(capsys.readouterr().out.split("=")[1])
+    assert 1.2 < figure < 1.3
+
+
+def test_wake_figure_needs_equal_decisions(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    wake_records(tmp_path, 12, flip=5)
+    assert post.main(["post.py", "wake"]) == 1
+    assert "wake_us" not in capsys.readouterr().out
+
+
+def test_wake_figure_needs_settled_end(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    wake_records(tmp_path, 60)
+    assert post.main(["post.py", "wake"]) == 1
+
+
+# model parameters fitted by the selftest command
+
+def test_gain_fit_known_transfer():
+    vid = np.linspace(-4e-3, 4e-3, 2001)
+    a0 = 1500.0
+    out = 0.9 * np.tanh(a0 * (vid - 20e-6) / 0.9)
+    gain, gamma1, gamma2, swing, offset = selftest.gain_fit(vid, out, 0.7)
+    assert gain == pytest.approx(a0, rel=0.01)
+    assert offset == pytest.approx(20e-6, abs=1e-6)
+    assert gamma2 < 0
+    assert 0.7 < swing <= 0.9
+
+
+def test_gain_fit_refuses_a_dead_transfer():
+    vid = np.linspace(-4e-3, 4e-3, 201)
+    with pytest.raises(ValueError):
+        selftest.gain_fit(vid, np.zeros(201) + 1e-9 * vid, 0.7)
+
+
+def test_step_fit_known_exponential():
+    time = np.linspace(0, 400e-9, 40001)
+    wave = 0.25 * (1 - np.exp(-time / 3e-9))
+    slew, tau, step = selftest.step_fit(time, wave, 0, 400e-9)
+    assert tau == pytest.approx(3.0, rel=0.02)
+    assert step == pytest.approx(0.25, rel=1e-3)
+    assert slew == pytest.approx(0.25 / 3e-9 * 1e-6, rel=0.02)
+
+
+def test_step_fit_refuses_a_flat_record():
+    time = np.linspace(0, 400e-9, 101)
+    with pytest.raises(ValueError):
+        selftest.step_fit(time, np.zeros(101), 0, 400e-9)
+
+
+def test_capacitors_from_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sc1 a b\nXCU1P a b cap_cmim w=10e-6 l=10e-6 m=1\nXCU2P a b cap_cmim w=10e-6 l=10e-6 m=1\n"
+                       "XMX a b b b sg13_lv_nmos w=1u l=1u\n.ends sc1\n")
+    expected = 2 * (100e-12 * 1.5e-3 + 40e-6 * 40e-12)
+    assert selftest.capacitors(netlist, "sc1", "CU") == pytest.approx(expected)
+    with pytest.raises(ValueError):
+        selftest.capacitors(netlist, "sc2", "CU")
+    with pytest.raises(ValueError):
+        selftest.capacitors(netlist, "sc1", "CI")
+
+
+def test_phase2_length():
+    vdd = 1.2
+    time = np.arange(0, 1e-6, 1e-10)
+    wave = np.where((time % 100e-9) > 50e-9, vdd, 0.0)
+    assert selftest.phase2_length(time, wave, vdd) == pytest.approx(50e-9, rel=0.01)
+    with pytest.raises(ValueError):
+        selftest.phase2_length(time, np.where((time % 100e-9) > 90e-9, vdd, 0.0), vdd)

@@ -51,8 +51,12 @@ integrator runs of the same netlist.
 | TZ, TH | input | self-test input: zero, or half of full scale from a capacitor ratio |
 | DOUT | output | bitstream, 1 for a positive decision; the DOUT read at CLK edge m carries the input sampled in cycle m - 3 |
 
-The system must hold RST high for at least 2 us after PD falls. TZ and TH
-must not change while phase 1 is high.
+The system must hold RST high for at least 2 us after PD falls, and release
+it while CLK is low: the first cycle after release then uses the preset
+decision and every later one a strobed decision, as in the model. The
+reference is not switched onto the sampling capacitors until that first
+cycle, so the integrators leave reset at zero. TZ and TH must not change
+while phase 1 is high.
 
 ## Design
 
