@@ -24,9 +24,12 @@ second-stage gates low.
 Budgets
 -------
 
-All figures are from the benches named, run with ``signoff sim`` on the
-schematic netlist, biased by the bias cell (whose current is 0.58 times the
-typical value at slow_cold and 1.5 times at fast_hot).
+The figures at the three corners are from ``signoff run signoff/rinzo.toml``
+at commit 87d5b31 on 2026-12-23, on the schematic netlist, with OTA1 biased
+by the bias cell (whose current is 0.58 times the typical value at slow_cold
+and 1.5 times at fast_hot). The supply current, the transconductances and
+the input capacitance are from the operating point of ``ota1_ac`` at tt in
+the same netlist.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +43,13 @@ typical value at slow_cold and 1.5 times at fast_hot).
    * - loop unity-gain frequency, phase 2 (beta about 0.6)
      - beta GBW above 45 MHz
      - gm1 / Cc with gm1 = 0.25 mS (tail 40 uA), Cc = 0.296 pF (14 um square)
-     - 71 MHz
+     - 70 MHz
      - 53 MHz
      - 86 MHz
    * - differential phase margin
      - 65 degrees at slow_cold
      - second stage gm 0.94 mS into about 0.6 pF, nulling resistor 0.5 by 5 um
-     - 75.6
+     - 75.3
      - 81.7
      - 69.1
    * - common-mode phase margin
@@ -70,9 +73,9 @@ typical value at slow_cold and 1.5 times at fast_hot).
    * - settling to 0.05% of a 0.25 V step
      - 40 ns
      - closed-loop time constant 2.7 ns at tt
-     - 12.5 ns
-     - 17.4 ns
-     -
+     - 12.4 ns
+     - 17.8 ns
+     - 14.2 ns
    * - supply current
      - 250 uA
      - tail 40 uA, second stage 2 x 120 uA, cascode bias 5 uA
@@ -95,7 +98,8 @@ list until the bias current is held flatter or the second stage is lengthened.
 Noise
 -----
 
-An ``.noise`` analysis of OTA1 in the open-loop bench at tt gives an
+An ``.noise`` analysis of OTA1 in the open-loop bench ``ota1_ac`` at tt
+(run by hand on the deck of the same commit) gives an
 input-referred density of 17 nV/rtHz at 10 MHz and 360 nV/rtHz at 1 kHz.
 This is an estimate from ``.noise``, since ngspice has no periodic noise
 analysis. The sampled thermal part, taken as the density times the
