@@ -5,7 +5,7 @@ ota1 open-loop gain
 vsup vdd 0 {vdd}
 vpd pd 0 0
 xbias vdd 0 pd ib ib2 cmi bcm bias
-xload2 ib2 ib2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+xload2 ib2 ib2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 vcm ncm 0 {vcm}
 
 xota vdd 0 inp inn outp outn cmc ib pd ota1

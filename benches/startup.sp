@@ -13,9 +13,9 @@ xbias vdd 0 pd ib1 ib2 vcmi vbcm bias
 
 * ota reference loads, currents probed at their sources
 vib1 vdd s1 0
-xload1 ib1 ib1 s1 s1 sg13_lv_pmos w=2u l=1u ng=1 m=1
+xload1 ib1 ib1 s1 s1 sg13_lv_pmos w=2u l=1u ng=1
 vib2 vdd s2 0
-xload2 ib2 ib2 s2 s2 sg13_lv_pmos w=1u l=1u ng=1 m=1
+xload2 ib2 ib2 s2 s2 sg13_lv_pmos w=1u l=1u ng=1
 
 .control
 save i(vib1)

@@ -3,7 +3,10 @@ Design notes
 
 Each entry is a design failure met while the first cut was built, with its
 cause and its fix. Entries marked open are not fixed yet and are listed in
-``signoff/pending`` where a row depends on them.
+``signoff/pending`` where a row depends on them. The figures in an entry are
+from the ``signoff sim`` or hand-run ngspice benches of that cell, on the
+netlist of the time the failure was met; the figures of the current design
+are those of the README's results table.
 
 OTA1
 ----

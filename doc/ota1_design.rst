@@ -35,7 +35,7 @@ the same netlist.
    :header-rows: 1
 
    * - quantity
-     - plan
+     - target
      - sized as
      - tt
      - slow_cold
@@ -88,7 +88,7 @@ The unity-gain frequency is measured on the loop gain of the bench
 capacitors, CMFB and the second integrator attached, and combines a voltage
 and a current injection at each break (Middlebrook's method). With beta about
 0.6, 53 MHz at slow_cold corresponds to a GBW of about 88 MHz, above the 75 MHz
-of the plan.
+target.
 
 The DC gain at fast_hot is 2 dB short of the 60 dB row. The bias current is
 1.5 times its typical value there, and at 160 uA the second-stage NMOS and
@@ -105,7 +105,7 @@ This is an estimate from ``.noise``, since ngspice has no periodic noise
 analysis. The sampled thermal part, taken as the density times the
 closed-loop noise bandwidth (pi/2 times 70 MHz) over the OSR, is about
 5e-10 V2 in band, and the flicker part integrated over the band about 8e-10
-V2, together roughly ten times the plan's 1.2e-10 V2. Together with kT/C
+V2, together roughly ten times the 1.2e-10 V2 allotted to it. Together with kT/C
 (6.9e-10 V2 at fast_hot) and quantization noise (1.4e-9 V2) this would leave
 the SNDR near 69.6 dB, short of the 70 dB row. Larger input-pair area and
 more first-stage current are the levers, traded against the input capacitance

@@ -69,12 +69,12 @@ def table(folder, run):
             lines.append(f"| {row['name']} | | {limit.strip()} | | | {status} |")
             continue
         status = entry["status"]
-        if row.get("stretch"):
+        if row.get("stretch") and "stretch" not in status:
             status = "stretch, " + status
         elif listed:
             status = "pending, " + status
-        netlist = ", ".join(sorted(kinds.get(row["name"], []))) or "schematic"
-        worst = f"{entry['worst']} {entry['unit']}".strip()
+        netlist = ", ".join(sorted(kinds.get(row["name"], [])))
+        worst = f"{entry['worst']} {entry['unit']}" if entry["worst"] else ""
         lines.append(f"| {row['name']} | {worst} | {limit.strip()} | {entry['where']} | {netlist} | {status} |")
     return "\n".join(lines)
 

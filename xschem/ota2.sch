@@ -54,13 +54,13 @@ C {lab_pin.sym} 20 230 0 1 {name=l25 lab=TAIL}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=IB}
 C {lab_pin.sym} 20 170 0 1 {name=l27 lab=VDDT}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=VDD}
-T {tail 4x reference, 40 uA} 60 240 0 0 0.15 0.15 {}
+T {tail 4x reference, 20 uA} 60 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MP1 l=0.7u w=13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l29 lab=XA}
 C {lab_pin.sym} 300 200 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} 340 170 0 1 {name=l31 lab=TAIL}
 C {lab_pin.sym} 340 200 0 1 {name=l32 lab=TAIL}
-T {input pair near weak inversion for gm, 0.12 pF} 380 240 0 0 0.15 0.15 {}
+T {half of OTA1, lengths kept} 380 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MP2 l=0.7u w=13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l33 lab=XB}
 C {lab_pin.sym} 620 200 0 0 {name=l34 lab=INN}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1620 370 0 1 {name=l69 lab=OUTP}
 C {lab_pin.sym} 1580 400 0 0 {name=l70 lab=XA}
 C {lab_pin.sym} 1620 430 0 1 {name=l71 lab=SF}
 C {lab_pin.sym} 1620 400 0 1 {name=l72 lab=VSS}
-T {second stage, 120 uA for the output pole} 1660 440 0 0 0.15 0.15 {}
+T {second stage, 60 uA} 1660 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5B l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=OUTN}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=XB}
@@ -154,11 +154,11 @@ T {load driven by CMFB} 1340 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RZA w=0.5e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 1 {name=l93 lab=XA}
 C {lab_pin.sym} 1600 630 0 1 {name=l94 lab=CZA}
-T {nulling resistor, zero near the output pole} 1660 640 0 0 0.15 0.15 {}
+T {nulling resistor for OTA2 own loop} 1660 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCA model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l95 lab=CZA}
 C {lab_pin.sym} 0 830 0 1 {name=l96 lab=OUTP}
-T {Miller capacitor} 60 840 0 0 0.15 0.15 {}
+T {Miller capacitor sized for OTA2 own load, not halved} 60 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 320 800 0 0 {name=RZB w=0.5e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 770 0 1 {name=l97 lab=XB}
 C {lab_pin.sym} 320 830 0 1 {name=l98 lab=CZB}
