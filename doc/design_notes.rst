@@ -19,11 +19,15 @@ Gain of the first cascode loads
    the common-mode sensing, raises the cascode's gain and makes the second
    stage a mirror of them (63.9 dB at tt).
 
-Gain at fast_hot (open)
-   Biased from the bias cell, OTA1 has 58.0 dB at fast_hot, where the
-   reference current is 1.5 times typical. Lowering or raising the cascode
-   bias moved the loss between the input pair and the cascode without
-   recovering it. The fix is a flatter bias current or a longer second stage.
+Gain at fast_hot
+   Biased from the bias cell, OTA1 had 58.0 dB at fast_hot, where the
+   reference current is 1.5 times typical: the first-stage outputs sat at
+   0.46 V, leaving the input pair 0.29 V of drain voltage, and its output
+   resistance limited the first stage. Halving the current density of the
+   sense devices, the cascodes and the second stage (same mirror ratio) and
+   lowering the cascode bias with them puts those outputs at 0.37 V and gives
+   60.9 dB at fast_hot; the wider second stage also raised the phase margin
+   there from 69.1 to 73.8 degrees.
 
 CMC servo of the open-loop bench
    The 1 Gohm servo resistor that closed the common-mode loop at DC in

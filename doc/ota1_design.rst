@@ -3,14 +3,14 @@ OTA1 sizing
 
 OTA1 is a fully differential two-stage Miller amplifier. A PMOS input pair
 (26/0.7 um, body tied to its source) drives cascoded NMOS loads, a
-common-source NMOS second stage (12/1 um) drives PMOS loads (28/0.7 um) whose
+common-source NMOS second stage (24/1 um) drives PMOS loads (28/0.7 um) whose
 gates are the common-mode control input CMC, and each half is compensated by
 a cap_cmim Miller capacitor in series with an rppd nulling resistor. The
 output common mode is held by the switched-capacitor CMFB through CMC, which
 acts on the second stage alone, so its loop has one high-impedance node.
 
 The first stage defines its own common mode. Each cascode stands on two
-saturated devices (1.4/1 um) whose gates are the two first-stage outputs, so
+saturated devices (2.8/1 um) whose gates are the two first-stage outputs, so
 a differential signal sees a current source and the common mode sees a diode.
 The second stage has the same length as these devices and mirrors them, so
 its current is set by the tail and the width ratio (120 uA a side at tt)
@@ -24,8 +24,8 @@ second-stage gates low.
 Budgets
 -------
 
-The figures at the three corners are from ``signoff run signoff/rinzo.toml``
-at commit 87d5b31 on 2026-12-23, on the schematic netlist, with OTA1 biased
+The figures at the three corners are from the sign-off run named in the
+README's results table, on the schematic netlist, with OTA1 biased
 by the bias cell (whose current is 0.58 times the typical value at slow_cold
 and 1.5 times at fast_hot). The supply current, the transconductances and
 the input capacitance are from the operating point of ``ota1_ac`` at tt in
@@ -43,27 +43,27 @@ the same netlist.
    * - loop unity-gain frequency, phase 2 (beta about 0.6)
      - beta GBW above 45 MHz
      - gm1 / Cc with gm1 = 0.25 mS (tail 40 uA), Cc = 0.296 pF (14 um square)
-     - 70 MHz
-     - 53 MHz
-     - 86 MHz
+     - 72 MHz
+     - 54 MHz
+     - 89 MHz
    * - differential phase margin
      - 65 degrees at slow_cold
-     - second stage gm 0.94 mS into about 0.6 pF, nulling resistor 0.5 by 5 um
-     - 75.3
-     - 81.7
-     - 69.1
+     - second stage gm 1.4 mS into about 0.6 pF, nulling resistor 0.5 by 5 um
+     - 80.3
+     - 86.8
+     - 73.8
    * - common-mode phase margin
      - 45 degrees
      - CMFB sense 0.1 pF a side against 0.15 pF of load gates
-     - 116
-     - 102
-     - 118
+     - 117
+     - 101
+     - 120
    * - DC gain
      - 66 dB, 60 dB at the x1 swing extremes
      - cascoded first stage, 0.7 and 1 um lengths in the second
-     - 63.9 dB
-     - 67.8 dB
-     - 58.0 dB
+     - 64.5 dB
+     - 67.9 dB
+     - 60.9 dB
    * - input capacitance per side
      - 0.15 pF
      - input pair gate capacitance
@@ -73,9 +73,9 @@ the same netlist.
    * - settling to 0.05% of a 0.25 V step
      - 40 ns
      - closed-loop time constant 2.7 ns at tt
-     - 12.4 ns
-     - 17.8 ns
-     - 14.2 ns
+     - 12.9 ns
+     - 22.6 ns
+     - 9.1 ns
    * - supply current
      - 250 uA
      - tail 40 uA, second stage 2 x 120 uA, cascode bias 5 uA
@@ -87,13 +87,14 @@ The unity-gain frequency is measured on the loop gain of the bench
 ``ota1_stb``, which holds the first integrator in phase 2 with its switches,
 capacitors, CMFB and the second integrator attached, and combines a voltage
 and a current injection at each break (Middlebrook's method). With beta about
-0.6, 53 MHz at slow_cold corresponds to a GBW of about 88 MHz, above the 75 MHz
+0.6, 54 MHz at slow_cold corresponds to a GBW of about 90 MHz, above the 75 MHz
 target.
 
-The DC gain at fast_hot is 2 dB short of the 60 dB row. The bias current is
-1.5 times its typical value there, and at 160 uA the second-stage NMOS and
-the first-stage cascode lose output resistance. The row stays on the pending
-list until the bias current is held flatter or the second stage is lengthened.
+The DC gain has least margin at fast_hot, where the bias current is 1.5
+times its typical value. The sense devices, the cascodes and the second stage
+run at half the current density of the first cut, which puts the first-stage
+outputs near 0.37 V there and leaves the input pair 0.37 V of drain voltage;
+the gain there rose from 58.0 to 60.9 dB.
 
 Noise
 -----

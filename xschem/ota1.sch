@@ -67,37 +67,37 @@ C {lab_pin.sym} 620 200 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 660 170 0 1 {name=l35 lab=TAIL}
 C {lab_pin.sym} 660 200 0 1 {name=l36 lab=TAIL}
 T {input pair, body to source for headroom} 700 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MC1 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MC1 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l37 lab=XA}
 C {lab_pin.sym} 940 200 0 0 {name=l38 lab=VBC}
 C {lab_pin.sym} 980 230 0 1 {name=l39 lab=ZA}
 C {lab_pin.sym} 980 200 0 1 {name=l40 lab=VSS}
 T {cascode, long for output resistance} 1020 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MC2 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MC2 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 1 {name=l41 lab=XB}
 C {lab_pin.sym} 1260 200 0 0 {name=l42 lab=VBC}
 C {lab_pin.sym} 1300 230 0 1 {name=l43 lab=ZB}
 C {lab_pin.sym} 1300 200 0 1 {name=l44 lab=VSS}
 T {cascode} 1340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MS1 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MS1 l=1u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l45 lab=ZA}
 C {lab_pin.sym} 1580 200 0 0 {name=l46 lab=XA}
 C {lab_pin.sym} 1620 230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1620 200 0 1 {name=l48 lab=VSS}
 T {load split by gate: common mode sees a diode} 1660 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS2 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS2 l=1u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=ZA}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=XB}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=VSS}
 T {differential sees a current source} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MS3 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MS3 l=1u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 370 0 1 {name=l53 lab=ZB}
 C {lab_pin.sym} 300 400 0 0 {name=l54 lab=XA}
 C {lab_pin.sym} 340 430 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 340 400 0 1 {name=l56 lab=VSS}
 T {same length as M5 so M5 mirrors it} 380 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=MS4 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=MS4 l=1u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 370 0 1 {name=l57 lab=ZB}
 C {lab_pin.sym} 620 400 0 0 {name=l58 lab=XB}
 C {lab_pin.sym} 660 430 0 1 {name=l59 lab=VSS}
@@ -109,19 +109,19 @@ C {lab_pin.sym} 940 400 0 0 {name=l62 lab=IB}
 C {lab_pin.sym} 980 370 0 1 {name=l63 lab=VDDB}
 C {lab_pin.sym} 980 400 0 1 {name=l64 lab=VDD}
 T {cascode bias current, half reference} 1020 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MCD l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MCD l=2u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=l65 lab=VBC}
 C {lab_pin.sym} 1260 400 0 0 {name=l66 lab=VBC}
 C {lab_pin.sym} 1300 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1300 400 0 1 {name=l68 lab=VSS}
 T {weak diode puts VBC about 0.2 V above Z} 1340 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M5A l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M5A l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l69 lab=OUTP}
 C {lab_pin.sym} 1580 400 0 0 {name=l70 lab=XA}
 C {lab_pin.sym} 1620 430 0 1 {name=l71 lab=SF}
 C {lab_pin.sym} 1620 400 0 1 {name=l72 lab=VSS}
 T {second stage, 120 uA for the output pole} 1660 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5B l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5B l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=OUTN}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=XB}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=SF}
