@@ -13,8 +13,9 @@ The first stage defines its own common mode. Each cascode stands on two
 saturated devices (2.8/1 um) whose gates are the two first-stage outputs, so
 a differential signal sees a current source and the common mode sees a diode.
 The second stage has the same length as these devices and mirrors them, so
-its current is set by the tail and the width ratio (120 uA a side at tt)
-rather than by the absolute threshold.
+its current follows the tail rather than the absolute threshold. It carries
+about twice the width ratio (150 uA a side at tt), because its drain sits at
+VCM while the sense devices have only 0.2 V.
 
 Every path across the supply passes through a minimum-length device that is
 off in power-down: a header on the tail, a shared header on the output loads,
@@ -48,7 +49,7 @@ the same netlist.
      - 89 MHz
    * - differential phase margin
      - 65 degrees at slow_cold
-     - second stage gm 1.4 mS into about 0.6 pF, nulling resistor 0.5 by 5 um
+     - second stage gm 1.45 mS into about 0.6 pF, nulling resistor 0.5 by 5 um
      - 80.3
      - 86.8
      - 73.8
@@ -78,8 +79,8 @@ the same netlist.
      - 9.1 ns
    * - supply current
      - 250 uA
-     - tail 40 uA, second stage 2 x 120 uA, cascode bias 5 uA
-     - about 290 uA
+     - tail 37 uA, second stage 2 x 150 uA, reference and cascode bias 15 uA
+     - about 355 uA
      -
      -
 
@@ -100,15 +101,15 @@ Noise
 -----
 
 An ``.noise`` analysis of OTA1 in the open-loop bench ``ota1_ac`` at tt
-(run by hand on the deck of the same commit) gives an
-input-referred density of 17 nV/rtHz at 10 MHz and 360 nV/rtHz at 1 kHz.
+(run by hand on the deck and netlist of commit c62154f) gives an
+input-referred density of 17.6 nV/rtHz at 10 MHz and 340 nV/rtHz at 1 kHz.
 This is an estimate from ``.noise``, since ngspice has no periodic noise
 analysis. The sampled thermal part, taken as the density times the
 closed-loop noise bandwidth (pi/2 times 70 MHz) over the OSR, is about
-5e-10 V2 in band, and the flicker part integrated over the band about 8e-10
+5e-10 V2 in band, and the flicker part integrated over the band about 7e-10
 V2, together roughly ten times the 1.2e-10 V2 allotted to it. Together with kT/C
 (6.9e-10 V2 at fast_hot) and quantization noise (1.4e-9 V2) this would leave
-the SNDR near 69.6 dB, short of the 70 dB row. Larger input-pair area and
+the SNDR near 69.8 dB, short of the 70 dB row. Larger input-pair area and
 more first-stage current are the levers, traded against the input capacitance
 budget; the SNDR row and its model run are not built yet and stay on the
 pending list.

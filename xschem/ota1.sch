@@ -120,7 +120,7 @@ C {lab_pin.sym} 1620 370 0 1 {name=l69 lab=OUTP}
 C {lab_pin.sym} 1580 400 0 0 {name=l70 lab=XA}
 C {lab_pin.sym} 1620 430 0 1 {name=l71 lab=SF}
 C {lab_pin.sym} 1620 400 0 1 {name=l72 lab=VSS}
-T {second stage, 120 uA for the output pole} 1660 440 0 0 0.15 0.15 {}
+T {second stage, 150 uA for the output pole} 1660 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5B l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=OUTN}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=XB}

@@ -66,35 +66,35 @@ junction areas and estimated wire loads; no block is drawn yet, so no figure
 is extracted. Rows listed in `signoff/pending` are not met yet or not built.
 
 <!-- results begin -->
-From the sign-off run inside `.ci/run` on a fresh clone of commit 234f56b, with an empty HOME, on 2026-12-23 (8 cores; SIGNOFF OPEN, every failure on the pending list; the whole of .ci/run took 29 min 15 s).
+From the sign-off run inside `.ci/run` on a fresh clone of commit c62154f, with an empty HOME, on 2026-12-23 (8 cores; SIGNOFF OPEN, every failure on the pending list; the whole of .ci/run took 29 min 16 s).
 
 | row | worst figure | limit | where | netlist | status |
 |---|---|---|---|---|---|
-| ota1_gain | 58.012 dB | at least 60 dB | fast_hot | schematic | pending, missed on the schematic |
-| integ1_settling | 17.793 ns | at most 40 ns | slow_cold | schematic | met on the schematic |
-| wakeup | 1.0245 us | at most 2 us | slow_cold | schematic | met on the schematic |
-| wakeup_stretch | 1.0245 us | at most 1 us | slow_cold | schematic | missed on the schematic (stretch) |
+| ota1_gain | 60.94 dB | at least 60 dB | fast_hot | schematic | met on the schematic |
+| integ1_settling | 22.594 ns | at most 40 ns | slow_cold | schematic | met on the schematic |
+| wakeup | 1.1245 us | at most 2 us | slow_cold | schematic | met on the schematic |
+| wakeup_stretch | 1.1245 us | at most 1 us | slow_cold | schematic | missed on the schematic (stretch) |
 | pd_current | 0.71396 uA | at most 2 uA | fast_hot | schematic | met on the schematic |
-| active_power | 0.54761 mW | at most 1.7 mW | tt | schematic | met on the schematic |
+| active_power | 0.64517 mW | at most 1.7 mW | tt | schematic | met on the schematic |
 | selftest_zero | 0 counts | at most 2 counts | tt | schematic | met on the schematic |
-| selftest_half | 1 counts | at most 2 counts | tt | schematic | met on the schematic |
+| selftest_half | 1 counts | at most 2 counts | fast_hot | schematic | met on the schematic |
 | sndr |  | at least 70 dB |  |  | pending, not measured |
 | sndr_stretch |  | at least 74 dB |  |  | not measured (stretch) |
 | model_agreement |  | at most 0.5 % |  |  | pending, not measured |
-| function | 0.0962 % | at most 0.5 % | fast_hot vin=-0.5 | schematic | met on the schematic |
-| function_tt | 0.2476 % | at most 1 % | tt | schematic | met on the schematic |
-| function_mismatch | 0.8654 % | at most 1 % | tt vin=0.5 sample 2 | schematic | met on the schematic |
-| ota1_stability | 69.05 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
-| ota1_cm_stability | 101.73 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
-| ota2_stability | 69.216 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
-| ota2_cm_stability | 119.47 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
+| function | 0.0481 % | at most 0.5 % | tt vin=-0.5 | schematic | met on the schematic |
+| function_tt | 0.1769 % | at most 1 % | tt | schematic | met on the schematic |
+| function_mismatch | 0.8173 % | at most 1 % | tt vin=0.5 sample 2 | schematic | met on the schematic |
+| ota1_stability | 73.786 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
+| ota1_cm_stability | 101.34 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
+| ota2_stability | 75.508 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
+| ota2_cm_stability | 117.72 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
 | bias_startup | 187.22 ns | at most 500 ns | slow_cold | schematic | met on the schematic |
 | selftest_bench |  | at most 0 count |  |  | pending, not measured |
 | selftest_reset |  | at most 0 count |  |  | pending, not measured |
 | selftest_route |  | at most 0 count |  |  | pending, not measured |
 | selftest_setup |  | at least 0 ns |  |  | pending, not measured |
 | selftest_hold |  | at least 0 ns |  |  | pending, not measured |
-| pd_pins | 0.74539 uA | at most 2 uA | fast_hot | schematic | met on the schematic |
+| pd_pins | 0.74915 uA | at most 2 uA | fast_hot | schematic | met on the schematic |
 <!-- results end -->
 
 The decimated output of the sine bench at tt against its input, from the
@@ -139,10 +139,11 @@ capacitors past their nulling resistors and must fail ota1_stability.
 ## Run cost
 
 <!-- cost begin -->
-One whole-modulator cycle costs 2.59 s of CPU at tt on this machine
-(`make cycle-cost`: ngspice-45, one thread, the difference between a 60-cycle
-and a 20-cycle run of the dc deck at reltol 1e-3). The same deck took 7.0 s a
-cycle at reltol 1e-4, with identical decisions over the cycles compared.
+One whole-modulator cycle costs 2.50 s of CPU at tt on this machine
+(`make cycle-cost` at commit c62154f: ngspice-45, one thread, the difference
+between a 60-cycle and a 20-cycle run of the dc deck at reltol 1e-3). An
+earlier 26-cycle run of the dc deck at reltol 1e-4 took 7.0 s a cycle,
+start-up included, and made the same 20 decisions as at 1e-3.
 
 A whole sign-off run simulates 4,716 whole-modulator clock cycles, of which
 803 are in power-down:
@@ -157,7 +158,7 @@ A whole sign-off run simulates 4,716 whole-modulator clock cycles, of which
 | power | 1 | 59 | 59 |
 
 This is over the 4,000 cycles that the run was planned for, and is listed in
-`signoff/pending`. On a fresh clone `.ci/run` took 29 minutes 15 seconds on
+`signoff/pending`. On a fresh clone `.ci/run` took 29 minutes 16 seconds on
 8 cores, 29 minutes of it in the spec check, close to the 30 minutes planned
 for the whole of CI. The clock generator is 242 of the modulator's 526
 devices and is the first place to save.
