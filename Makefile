@@ -40,6 +40,5 @@ switch-sweep:
 clean:
 	rm -rf build
 
-.PHONY: cycle-cost
 cycle-cost: netlists
 	python3 scripts/cycle_cost.py

@@ -13,9 +13,7 @@ import numpy as np  # noqa: E402
 
 from rinzo import measure, records  # noqa: E402
 
-PERIOD = records.CLOCK_PERIOD_S
-RESET_CYCLES = 8
-CYCLE0 = RESET_CYCLES * PERIOD
+CYCLE0 = records.FIRST_CYCLE_S
 
 
 def environment(name):
@@ -28,17 +26,14 @@ def environment(name):
 def dc(folder, vdd):
     record = records.read_wrdata(folder / "dc.txt", ["dout", "vind", "vrefd"])
     mid_phase2 = records.cycle_instants(CYCLE0, 160, 0.75)
-    bits = records.logic(records.sample(record, "dout", mid_phase2), vdd)[32:]
+    bits = records.decisions(record, vdd, CYCLE0, 160)[32:]
     vin_fs = records.sample(record, "vind", mid_phase2).mean() / records.sample(record, "vrefd", mid_phase2).mean()
     print(f"error_pct = {abs(measure.dc_error_pct(bits, vin_fs)):.4f}")
 
 
 def sine(folder, vdd):
     record = records.read_wrdata(folder / "sine.txt", ["dout", "vind", "vrefd"])
-    end_phase1 = records.cycle_instants(CYCLE0, 256, 0.5)
-    before_edge = records.cycle_instants(CYCLE0, 256, -0.01)
-    vin_fs = records.sample(record, "vind", end_phase1) / records.sample(record, "vrefd", end_phase1)
-    dout = records.logic(records.sample(record, "dout", before_edge), vdd)
+    dout, vin_fs = records.sine_pairs(record, vdd, CYCLE0, 256)
     print(f"error_pct = {measure.sine_error_pct(dout, vin_fs):.4f}")
 
 
@@ -50,8 +45,7 @@ def wake(folder, vdd):
     cycle0 = 22.1e-6
 
     # no figure unless both runs make the same first 32 decisions after reset
-    mid_phase2 = records.cycle_instants(cycle0, 32, 0.75)
-    decisions = [records.logic(records.sample(run, "dout", mid_phase2), vdd) for run in (powered_down, reference)]
+    decisions = [records.decisions(run, vdd, cycle0, 32) for run in (powered_down, reference)]
     if not (decisions[0] == decisions[1]).all():
         raise ValueError(f"the first 32 decisions differ at cycles {list((decisions[0] != decisions[1]).nonzero()[0])}")
 

@@ -27,7 +27,7 @@ from rinzo.selftest import predict_counts  # noqa: E402
 
 PERIOD = records.CLOCK_PERIOD_S
 WINDOW = 128
-FIRST_WINDOW_START = 0.8e-6
+FIRST_WINDOW_START = records.FIRST_CYCLE_S
 SECOND_WINDOW_START = 14.1e-6
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -278,8 +278,7 @@ def main():
     sequence = records.read_wrdata(folder / "sequence.txt", ["dout"])
     counts = []
     for start in (FIRST_WINDOW_START, SECOND_WINDOW_START):
-        instants = records.cycle_instants(start, WINDOW, 0.75)
-        counts.append(int(records.logic(records.sample(sequence, "dout", instants), vdd).sum()))
+        counts.append(int(records.decisions(sequence, vdd, start, WINDOW).sum()))
 
     print(f"a1 = {a1:.5f}")
     print(f"a2 = {a2:.5f}")

@@ -17,7 +17,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from rinzo import measure, records  # noqa: E402
 
-CYCLE0 = 8 * records.CLOCK_PERIOD_S
 DELAY = 3
 
 
@@ -27,9 +26,8 @@ def main(argv):
         return 2
     record = records.read_wrdata(argv[1], ["dout", "vind", "vrefd"])
     vdd = float(np.max(record["dout"]))
-    end_phase1 = records.cycle_instants(CYCLE0, 256, 0.5)
-    vin = records.sample(record, "vind", end_phase1) / records.sample(record, "vrefd", end_phase1)
-    dout = 2 * records.logic(records.sample(record, "dout", records.cycle_instants(CYCLE0, 256, -0.01)), vdd) - 1
+    bits, vin = records.sine_pairs(record, vdd, records.FIRST_CYCLE_S, 256)
+    dout = 2 * bits - 1
 
     decimated_out = measure.sinc_decimate(dout[DELAY:])
     decimated_in = measure.sinc_decimate(vin[:256 - DELAY])

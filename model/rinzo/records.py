@@ -6,6 +6,10 @@ import numpy as np
 
 CLOCK_PERIOD_S = 100e-9
 
+# the whole-modulator decks hold reset for eight cycles and release it in phase 2
+RESET_CYCLES = 8
+FIRST_CYCLE_S = RESET_CYCLES * CLOCK_PERIOD_S
+
 
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
@@ -62,3 +66,16 @@ def logic(values, vdd):
 def cycle_instants(first_cycle_start_s, cycles, fraction, period_s=CLOCK_PERIOD_S):
     """Instants at a fraction of each clock period, from the start of cycle 0."""
     return first_cycle_start_s + (np.arange(cycles) + fraction) * period_s
+
+
+def decisions(record, vdd, first_cycle_start_s, cycles):
+    """DOUT as 1/0 in the middle of phase 2 of each cycle, the decision v[n] of that cycle."""
+    return logic(sample(record, "dout", cycle_instants(first_cycle_start_s, cycles, 0.75)), vdd)
+
+
+def sine_pairs(record, vdd, first_cycle_start_s, cycles):
+    """DOUT read just before each clock edge m, as 1/0, and the input in FS sampled at the end of phase 1 of cycle m."""
+    end_phase1 = cycle_instants(first_cycle_start_s, cycles, 0.5)
+    vin_fs = sample(record, "vind", end_phase1) / sample(record, "vrefd", end_phase1)
+    dout = logic(sample(record, "dout", cycle_instants(first_cycle_start_s, cycles, -0.01)), vdd)
+    return dout, vin_fs
