@@ -41,21 +41,22 @@ cwcmc cmcn 0 5f
 xint2 vdd 0 outp outn refp refn ncm cmi bcm ib2 pd x2p x2n
 + lo hi lo hi lo hi lo hi lo hi lo hi hi lo integ2
 
-* dc operating point only: virtual grounds to VCMI, output common mode servo
+* dc operating point only: virtual grounds to VCMI, and CMC by the CMFB's own law
+* (out_cm - CMC = VCM - VBCM), so the output common mode is the running circuit's
 rdp vgp cmi 1e8
 rdn vgn cmi 1e8
 rfp outp vgn 1e11
 rfn outn vgp 1e11
-ecm cmx 0 vol='{vdd}/2+{vdd}/2*tanh(((v(outp)+v(outn))/2-{vcm})*100)'
+ecm cmx 0 vol='{vdd}/2+{vdd}/2*tanh(((v(outp)+v(outn))/2-v(cmcn)-v(ncm)+v(bcm))*1000)'
 lcm cmx cmcn 1e9
 
 .nodeset v(outp)={vcm} v(outn)={vcm} v(vgp)=0.3 v(vgn)=0.3 v(gp)=0.3 v(gn)=0.3
 
 .control
 op
-let ocm_error = abs((v(outp)+v(outn))/2-v(ncm))
-if ocm_error > 0.02
-  echo "output common mode not at vcm"
+let law_error = abs((v(outp)+v(outn))/2-v(cmcn)-v(ncm)+v(bcm))
+if law_error > 0.005
+  echo "CMC does not follow the CMFB law"
   quit 1
 end
 

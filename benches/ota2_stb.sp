@@ -43,21 +43,22 @@ xint1 vdd 0 inp inn refp refn ncm cmi bcm ib1 pd outp outn x1p x1n
 * comparator preset and idle, as its inputs see it outside the strobe
 xcmp vdd 0 outp outn lo hi lo dd ddb dout comparator
 
-* dc operating point only: virtual grounds to VCMI, output common mode servo
+* dc operating point only: virtual grounds to VCMI, and CMC by the CMFB's own law
+* (out_cm - CMC = VCM - VBCM), so the output common mode is the running circuit's
 rdp vgp cmi 1e8
 rdn vgn cmi 1e8
 rfp outp vgn 1e11
 rfn outn vgp 1e11
-ecm cmx 0 vol='{vdd}/2+{vdd}/2*tanh(((v(outp)+v(outn))/2-{vcm})*100)'
+ecm cmx 0 vol='{vdd}/2+{vdd}/2*tanh(((v(outp)+v(outn))/2-v(cmcn)-v(ncm)+v(bcm))*1000)'
 lcm cmx cmcn 1e9
 
 .nodeset v(outp)={vcm} v(outn)={vcm} v(vgp)=0.3 v(vgn)=0.3 v(gp)=0.3 v(gn)=0.3
 
 .control
 op
-let ocm_error = abs((v(outp)+v(outn))/2-v(ncm))
-if ocm_error > 0.02
-  echo "output common mode not at vcm"
+let law_error = abs((v(outp)+v(outn))/2-v(cmcn)-v(ncm)+v(bcm))
+if law_error > 0.005
+  echo "CMC does not follow the CMFB law"
   quit 1
 end
 

@@ -96,31 +96,7 @@ C {lab_pin.sym} 1010 670 0 1 {name=l51 lab=IB2}
 C {lab_pin.sym} 970 700 0 0 {name=l52 lab=pdb}
 C {lab_pin.sym} 1010 730 0 1 {name=l53 lab=d2}
 C {lab_pin.sym} 1010 700 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 700 0 0 {name=M14 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long, 2:1 with M7, 10 uA} 1260 760 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1340 670 0 1 {name=l55 lab=d3}
-C {lab_pin.sym} 1300 700 0 0 {name=l56 lab=vn}
-C {lab_pin.sym} 1340 730 0 1 {name=l57 lab=VSS}
-C {lab_pin.sym} 1340 700 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 700 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {min length switch, off in power-down} 1590 760 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1670 670 0 1 {name=l59 lab=VBCM}
-C {lab_pin.sym} 1630 700 0 0 {name=l60 lab=pdb}
-C {lab_pin.sym} 1670 730 0 1 {name=l61 lab=d3}
-C {lab_pin.sym} 1670 700 0 1 {name=l62 lab=VSS}
-T {VBCM replica and VCMI} -60 920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica of the OTA power-down header} -60 1110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1020 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} -20 1050 0 0 {name=l64 lab=PD}
-C {lab_pin.sym} 20 1080 0 1 {name=l65 lab=vh}
-C {lab_pin.sym} 20 1050 0 1 {name=l66 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 330 1050 0 0 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1:10 replica of the OTA PMOS load} 270 1110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 350 1020 0 1 {name=l67 lab=vh}
-C {lab_pin.sym} 310 1050 0 0 {name=l68 lab=VBCM}
-C {lab_pin.sym} 350 1080 0 1 {name=l69 lab=VBCM}
-C {lab_pin.sym} 350 1050 0 1 {name=l70 lab=VDD}
+T {VCMI and VBCM in power-down} -60 920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1050 0 0 {name=M18 l=2u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {diode at 1.5 times the M7 density} 600 1110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 1020 0 1 {name=l71 lab=VCMI}
@@ -187,3 +163,82 @@ C {lab_pin.sym} 1340 1720 0 1 {name=l109 lab=vp}
 C {lab_pin.sym} 1300 1750 0 0 {name=l110 lab=x}
 C {lab_pin.sym} 1340 1780 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1340 1750 0 1 {name=l112 lab=VSS}
+T {VBCM replica: one side of OTA1's common-mode path and output stage at 1:8} -60 1970 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MH0R l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica tail header, 1:16 of the OTA1 header} -60 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2070 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} -20 2100 0 0 {name=l114 lab=PD}
+C {lab_pin.sym} 20 2130 0 1 {name=l115 lab=vtr}
+C {lab_pin.sym} 20 2100 0 1 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 330 2100 0 0 {name=MTR l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:16 of the OTA1 tail, one side at 1:8} 270 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 2070 0 1 {name=l117 lab=vtr}
+C {lab_pin.sym} 310 2100 0 0 {name=l118 lab=IB1}
+C {lab_pin.sym} 350 2130 0 1 {name=l119 lab=xr}
+C {lab_pin.sym} 350 2100 0 1 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2100 0 0 {name=MCR l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:8 of an OTA1 cascode} 600 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 2070 0 1 {name=l121 lab=xr}
+C {lab_pin.sym} 640 2100 0 0 {name=l122 lab=vbcr}
+C {lab_pin.sym} 680 2130 0 1 {name=l123 lab=zr}
+C {lab_pin.sym} 680 2100 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 990 2100 0 0 {name=MSR l=1.5u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:8 of the two sense loads of a side} 930 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1010 2070 0 1 {name=l125 lab=zr}
+C {lab_pin.sym} 970 2100 0 0 {name=l126 lab=xr}
+C {lab_pin.sym} 1010 2130 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 1010 2100 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2100 0 0 {name=MH1R l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min length header, off in power-down} 1260 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 2070 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 1300 2100 0 0 {name=l130 lab=PD}
+C {lab_pin.sym} 1340 2130 0 1 {name=l131 lab=vbr}
+C {lab_pin.sym} 1340 2100 0 1 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 2100 0 0 {name=MCBR l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of the OTA1 cascode bias current} 1590 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1670 2070 0 1 {name=l133 lab=vbr}
+C {lab_pin.sym} 1630 2100 0 0 {name=l134 lab=IB1}
+C {lab_pin.sym} 1670 2130 0 1 {name=l135 lab=vbcr}
+C {lab_pin.sym} 1670 2100 0 1 {name=l136 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2450 0 0 {name=MCDR l=2u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of the OTA1 cascode bias diode} -60 2510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2420 0 1 {name=l137 lab=vbcr}
+C {lab_pin.sym} -20 2450 0 0 {name=l138 lab=vbcr}
+C {lab_pin.sym} 20 2480 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 20 2450 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 2450 0 0 {name=M5R l=1.5u w=6.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:8 of an OTA1 second-stage device} 270 2510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 2420 0 1 {name=l141 lab=VBCM}
+C {lab_pin.sym} 310 2450 0 0 {name=l142 lab=xr}
+C {lab_pin.sym} 350 2480 0 1 {name=l143 lab=sr}
+C {lab_pin.sym} 350 2450 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2450 0 0 {name=MFR l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:8 of half the OTA1 footer} 600 2510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 2420 0 1 {name=l145 lab=sr}
+C {lab_pin.sym} 640 2450 0 0 {name=l146 lab=pdb}
+C {lab_pin.sym} 680 2480 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 680 2450 0 1 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 990 2450 0 0 {name=MH2R l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:8 of half the OTA1 load header} 930 2510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1010 2420 0 1 {name=l149 lab=VDD}
+C {lab_pin.sym} 970 2450 0 0 {name=l150 lab=PD}
+C {lab_pin.sym} 1010 2480 0 1 {name=l151 lab=vor}
+C {lab_pin.sym} 1010 2450 0 1 {name=l152 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2450 0 0 {name=M7R l=0.7u w=5.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode near 1:8 of an OTA1 load, so VBCM is the CMC that the loads need} 1260 2510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 2420 0 1 {name=l153 lab=vor}
+C {lab_pin.sym} 1300 2450 0 0 {name=l154 lab=VBCM}
+C {lab_pin.sym} 1340 2480 0 1 {name=l155 lab=VBCM}
+C {lab_pin.sym} 1340 2450 0 1 {name=l156 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 2450 0 0 {name=MKR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the replica off in power-down} 1590 2510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1670 2420 0 1 {name=l157 lab=xr}
+C {lab_pin.sym} 1630 2450 0 0 {name=l158 lab=PD}
+C {lab_pin.sym} 1670 2480 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 1670 2450 0 1 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MKBR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the replica off in power-down} -60 2860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2770 0 1 {name=l161 lab=vbcr}
+C {lab_pin.sym} -20 2800 0 0 {name=l162 lab=PD}
+C {lab_pin.sym} 20 2830 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 20 2800 0 1 {name=l164 lab=VSS}
