@@ -171,9 +171,9 @@ C {lab_pin.sym} -20 2100 0 0 {name=l114 lab=PD}
 C {lab_pin.sym} 20 2130 0 1 {name=l115 lab=vtr}
 C {lab_pin.sym} 20 2100 0 1 {name=l116 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 330 2100 0 0 {name=MTR l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1:16 of the OTA1 tail, one side at 1:8} 270 2160 0 0 0.2 0.2 {}
+T {1:16 of the OTA1 tail, one side at 1:8, gate from its own diode} 270 2160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 2070 0 1 {name=l117 lab=vtr}
-C {lab_pin.sym} 310 2100 0 0 {name=l118 lab=IB1}
+C {lab_pin.sym} 310 2100 0 0 {name=l118 lab=vgr}
 C {lab_pin.sym} 350 2130 0 1 {name=l119 lab=xr}
 C {lab_pin.sym} 350 2100 0 1 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 2100 0 0 {name=MCR l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1340 2100 0 1 {name=l132 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 2100 0 0 {name=MCBR l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {half of the OTA1 cascode bias current} 1590 2160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1670 2070 0 1 {name=l133 lab=vbr}
-C {lab_pin.sym} 1630 2100 0 0 {name=l134 lab=IB1}
+C {lab_pin.sym} 1630 2100 0 0 {name=l134 lab=vgr}
 C {lab_pin.sym} 1670 2130 0 1 {name=l135 lab=vbcr}
 C {lab_pin.sym} 1670 2100 0 1 {name=l136 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2450 0 0 {name=MCDR l=2u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -242,3 +242,21 @@ C {lab_pin.sym} 20 2770 0 1 {name=l161 lab=vbcr}
 C {lab_pin.sym} -20 2800 0 0 {name=l162 lab=PD}
 C {lab_pin.sym} 20 2830 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 20 2800 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3150 0 0 {name=MBR l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of the OTA1 reference diode at the same density} -60 3210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3120 0 1 {name=l165 lab=vbr}
+C {lab_pin.sym} -20 3150 0 0 {name=l166 lab=vgr}
+C {lab_pin.sym} 20 3180 0 1 {name=l167 lab=vgr}
+C {lab_pin.sym} 20 3150 0 1 {name=l168 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 3150 0 0 {name=MIR l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of M10, 5 uA for the replica diode} 270 3210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 3120 0 1 {name=l169 lab=vgr}
+C {lab_pin.sym} 310 3150 0 0 {name=l170 lab=vn}
+C {lab_pin.sym} 350 3180 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 350 3150 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 3150 0 0 {name=MUR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pulls the replica gates up in power-down} 600 3210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 3120 0 1 {name=l173 lab=VDD}
+C {lab_pin.sym} 640 3150 0 0 {name=l174 lab=pdb}
+C {lab_pin.sym} 680 3180 0 1 {name=l175 lab=vgr}
+C {lab_pin.sym} 680 3150 0 1 {name=l176 lab=VDD}

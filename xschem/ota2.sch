@@ -115,13 +115,13 @@ C {lab_pin.sym} 1260 400 0 0 {name=l66 lab=VBC}
 C {lab_pin.sym} 1300 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1300 400 0 1 {name=l68 lab=VSS}
 T {weak diode puts VBC about 0.2 V above Z} 1340 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M5A l=1.5u w=27u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M5A l=1.5u w=27u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l69 lab=OUTP}
 C {lab_pin.sym} 1580 400 0 0 {name=l70 lab=XA}
 C {lab_pin.sym} 1620 430 0 1 {name=l71 lab=SF}
 C {lab_pin.sym} 1620 400 0 1 {name=l72 lab=VSS}
 T {second stage, about 100 uA} 1660 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5B l=1.5u w=27u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5B l=1.5u w=27u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=OUTN}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=XB}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=SF}
