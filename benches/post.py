@@ -24,11 +24,16 @@ def environment(name):
 
 
 def dc(folder, vdd):
-    record = records.read_wrdata(folder / "dc.txt", ["dout", "vind", "vrefd"])
+    record = records.read_wrdata(folder / "dc.txt", ["dout", "vind", "vrefd", "x1p", "x1n", "x2p", "x2n", "ncm"])
     mid_phase2 = records.cycle_instants(CYCLE0, 160, 0.75)
+    measured = records.sample(record, "vind", mid_phase2).mean() / records.sample(record, "vrefd", mid_phase2).mean()
+    vin_fs = measure.checked_input_fs(measured, environment("SIGNOFF_VIN"))
     bits = records.decisions(record, vdd, CYCLE0, 160)[32:]
-    vin_fs = records.sample(record, "vind", mid_phase2).mean() / records.sample(record, "vrefd", mid_phase2).mean()
     print(f"error_pct = {abs(measure.dc_error_pct(bits, vin_fs)):.4f}")
+
+    end_phase2 = records.cycle_instants(CYCLE0, 160, 0.995)[32:]
+    cm_error = records.common_mode_error(record, [("x1p", "x1n"), ("x2p", "x2n")], "ncm", end_phase2)
+    print(f"cm_error_mv = {cm_error * 1e3:.2f}")
 
 
 def sine(folder, vdd):

@@ -9,7 +9,7 @@ import pytest
 
 from rinzo import measure
 from rinzo.loop import run
-from rinzo.measure import dc_error_pct, read_columns, sine_error_pct, worst_of
+from rinzo.measure import checked_input_fs, dc_error_pct, read_columns, sine_error_pct, worst_of
 
 MODEL_DIR = Path(__file__).resolve().parents[1] / "model"
 PHASES = 12
@@ -85,6 +85,26 @@ def test_dc_error_catches_factor_of_two():
 def test_dc_error_accepts_both_bit_codes():
     bits = dc_record(0.25)
     assert dc_error_pct((bits + 1) / 2, 0.25) == dc_error_pct(bits, 0.25)
+
+
+# applied input against the requested one
+
+@pytest.mark.parametrize("measured, requested", [(0.25, 0.25), (0.2524, 0.25), (-0.4951, -0.5), (0.5, 0.5)])
+def test_input_as_requested(measured, requested):
+    assert checked_input_fs(measured, requested) == measured
+
+
+@pytest.mark.parametrize("measured, requested", [(0.125, 0.25), (0.25, 0.5), (-0.25, -0.5), (0.5, 0.25),
+                                                 (0.25, -0.25), (0.2526, 0.25)])
+def test_input_halved_or_wrong_fails(measured, requested):
+    with pytest.raises(ValueError):
+        checked_input_fs(measured, requested)
+
+
+@pytest.mark.parametrize("measured, requested", [(0.25, None), (None, 0.25), (0.25, math.nan), (0.25, "quarter")])
+def test_input_missing_fails(measured, requested):
+    with pytest.raises(ValueError):
+        checked_input_fs(measured, requested)
 
 
 # worst of several figures

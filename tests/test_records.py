@@ -96,31 +96,95 @@ def test_cycle_instants():
 
 # dc and sine figures from bench records
 
-def bench_record(folder, name, bits, vin_fs, cycle0, vdd=1.2):
+def bench_record(folder, name, bits, vin_fs, cycle0, vdd=1.2, common_mode=(0.6, 0.6)):
     time, dout = digital(np.concatenate([np.ones(8), bits]), vdd, start=cycle0 - 8 * records.CLOCK_PERIOD_S)
     vind = np.interp(time, records.cycle_instants(cycle0, len(vin_fs), 0.5), vin_fs * 0.5)
-    write_record(folder / name, time, {"dout": dout, "vind": vind, "vrefd": np.full(time.size, 0.5)})
+    columns = {"dout": dout, "vind": vind, "vrefd": np.full(time.size, 0.5)}
+    if name == "dc.txt":
+        swing = 0.1 * np.sin(time / records.CLOCK_PERIOD_S)
+        for integrator, level in zip(("x1", "x2"), common_mode):
+            columns[integrator + "p"] = level + swing
+            columns[integrator + "n"] = level - swing
+        columns["ncm"] = np.full(time.size, 0.6)
+    write_record(folder / name, time, columns)
+
+
+def run_dc(folder, monkeypatch, vin="0.5"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    if vin is None:
+        monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VIN", vin)
+    return post.main(["post.py", "dc"])
+
+
+def figures(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
 
 
 def test_dc_figure_of_a_known_stream(tmp_path, monkeypatch, capsys):
     bits = np.tile([1, 1, 1, 0], 40)[:160].astype(float)
     bench_record(tmp_path, "dc.txt", bits, np.full(160, 0.5), post.CYCLE0)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["post.py", "dc"]) == 0
-    figure = float(capsys.readouterr().out.split("=")[1])
-    assert figure < 1.0
+    assert run_dc(tmp_path, monkeypatch) == 0
+    assert figures(capsys.readouterr().out)["error_pct"] < 1.0
 
     inverted = 1.0 - bits
     bench_record(tmp_path, "dc.txt", inverted, np.full(160, 0.5), post.CYCLE0)
-    assert post.main(["post.py", "dc"]) == 0
-    assert float(capsys.readouterr().out.split("=")[1]) > 90.0
+    assert run_dc(tmp_path, monkeypatch) == 0
+    assert figures(capsys.readouterr().out)["error_pct"] > 90.0
 
 
 def test_dc_figure_fails_without_record(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["post.py", "dc"]) == 1
+    assert run_dc(tmp_path, monkeypatch) == 1
+
+
+# applied input against the requested one
+
+def test_dc_input_as_requested(tmp_path, monkeypatch, capsys):
+    bench_record(tmp_path, "dc.txt", np.tile([1, 1, 1, 0], 40).astype(float), np.full(160, 0.5), post.CYCLE0)
+    assert run_dc(tmp_path, monkeypatch, "0.5") == 0
+    assert "error_pct" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("requested", ["1.0", "-0.5", "0.25"])
+def test_dc_input_halved_or_wrong_fails(tmp_path, monkeypatch, capsys, requested):
+    bench_record(tmp_path, "dc.txt", np.tile([1, 1, 1, 0], 40).astype(float), np.full(160, 0.5), post.CYCLE0)
+    assert run_dc(tmp_path, monkeypatch, requested) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "requested" in captured.err
+
+
+@pytest.mark.parametrize("requested", [None, "", "half"])
+def test_dc_input_missing_request_fails(tmp_path, monkeypatch, capsys, requested):
+    bench_record(tmp_path, "dc.txt", np.tile([1, 1, 1, 0], 40).astype(float), np.full(160, 0.5), post.CYCLE0)
+    assert run_dc(tmp_path, monkeypatch, requested) != 0
+    assert capsys.readouterr().out == ""
+
+
+# integrator common mode
+
+@pytest.mark.parametrize("levels, expected", [((0.6, 0.6), 0.0), ((0.4, 0.58), 200.0), ((0.61, 0.35), 250.0)])
+def test_dc_common_mode_error(tmp_path, monkeypatch, capsys, levels, expected):
+    bench_record(tmp_path, "dc.txt", np.tile([1, 1, 1, 0], 40).astype(float), np.full(160, 0.5), post.CYCLE0,
+                 common_mode=levels)
+    assert run_dc(tmp_path, monkeypatch) == 0
+    assert figures(capsys.readouterr().out)["cm_error_mv"] == pytest.approx(expected, abs=0.01)
+
+
+def test_common_mode_error_takes_the_worst_instant():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    record = {"time": time, "p": np.array([0.7, 0.5, 0.9, 0.6]), "n": np.array([0.5, 0.5, 0.5, 0.6]),
+              "ref": np.full(4, 0.6)}
+    assert records.common_mode_error(record, [("p", "n")], "ref", [0.0, 1.0, 3.0]) == pytest.approx(0.1)
+    assert records.common_mode_error(record, [("p", "n")], "ref", time) == pytest.approx(0.1)
+    assert records.common_mode_error(record, [("n", "n"), ("p", "n")], "ref", [1.0]) == pytest.approx(0.1)
+    assert records.common_mode_error(record, [("p", "n"), ("n", "n")], "ref", [1.0]) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        records.common_mode_error(record, [], "ref", time)
+    with pytest.raises(ValueError):
+        records.common_mode_error(record, [("p", "n")], "ref", [4.0])
 
 
 # wake-up figure

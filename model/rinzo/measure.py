@@ -75,6 +75,20 @@ def dc_error_pct(bits, vin_fs):
     return 100.0 * (mean - vin)
 
 
+def checked_input_fs(measured_fs, requested_fs, tolerance=0.01):
+    """The measured input in FS, once it lies within tolerance times the requested input of it.
+
+    A bench that applied another input than the one its row names must not
+    produce a figure, so any larger difference raises ValueError.
+    """
+    measured = _finite_scalar(measured_fs, "measured input")
+    requested = _finite_scalar(requested_fs, "requested input")
+    if abs(measured - requested) > tolerance * abs(requested):
+        raise ValueError(f"the bench applied {measured:.6g} FS where {requested:.6g} FS was requested "
+                         f"(more than {100 * tolerance:g}% apart)")
+    return measured
+
+
 def sinc_decimate(samples):
     """Third-order sinc of length 16 from a zero state, read at the end of every 16 samples, unity DC gain."""
     kernel = np.ones(DECIMATION) / DECIMATION

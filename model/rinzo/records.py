@@ -79,3 +79,13 @@ def sine_pairs(record, vdd, first_cycle_start_s, cycles):
     vin_fs = sample(record, "vind", end_phase1) / sample(record, "vrefd", end_phase1)
     dout = logic(sample(record, "dout", cycle_instants(first_cycle_start_s, cycles, -0.01)), vdd)
     return dout, vin_fs
+
+
+def common_mode_error(record, pairs, reference, instants_s):
+    """Largest absolute difference, over the instants, between the mean of each pair of vectors and the reference vector."""
+    if not pairs:
+        raise ValueError("no pairs to measure")
+    centre = sample(record, reference, instants_s)
+    errors = [np.abs((sample(record, positive, instants_s) + sample(record, negative, instants_s)) / 2 - centre).max()
+              for positive, negative in pairs]
+    return float(max(errors))
