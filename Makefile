@@ -3,7 +3,7 @@ CELLS := bias ota1 ota2 cmfb sc1 sc2 comparator clockgen
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff pytest demo switch-sweep cycle-cost clean
+.PHONY: all netlists test signoff pytest demo switch-sweep cycle-cost crossings offset clean
 
 all: netlists
 
@@ -42,3 +42,8 @@ clean:
 
 cycle-cost: netlists
 	python3 scripts/cycle_cost.py
+
+# outside CI: shortest benches at the crossings of the ranges, at most JOBS simulations at once
+JOBS ?= 2
+crossings: netlists
+	JOBS=$(JOBS) python3 scripts/crossings.py
