@@ -47,3 +47,7 @@ cycle-cost: netlists
 JOBS ?= 2
 crossings: netlists
 	JOBS=$(JOBS) python3 scripts/crossings.py
+
+# outside CI: 30 mismatch samples of OTA1's offset at tt
+offset: netlists
+	JOBS=$(JOBS) python3 scripts/offset.py
