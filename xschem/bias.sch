@@ -163,27 +163,27 @@ C {lab_pin.sym} 1340 1720 0 1 {name=l109 lab=vp}
 C {lab_pin.sym} 1300 1750 0 0 {name=l110 lab=x}
 C {lab_pin.sym} 1340 1780 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1340 1750 0 1 {name=l112 lab=VSS}
-T {VBCM replica: one side of OTA1's common-mode path and output stage at 1:8} -60 1970 0 0 0.3 0.3 {}
+T {VBCM replica: one side of OTA1's common-mode path and output stage at 1:12} -60 1970 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MH0R l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica tail header, 1:16 of the OTA1 header} -60 2160 0 0 0.2 0.2 {}
+T {replica tail header, 1:24 of the OTA1 header} -60 2160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2070 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} -20 2100 0 0 {name=l114 lab=PD}
 C {lab_pin.sym} 20 2130 0 1 {name=l115 lab=vtr}
 C {lab_pin.sym} 20 2100 0 1 {name=l116 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 330 2100 0 0 {name=MTR l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1:16 of the OTA1 tail, one side at 1:8, gate from its own diode} 270 2160 0 0 0.2 0.2 {}
+T {1:24 of the OTA1 tail, one side at 1:12, gate from its own diode} 270 2160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 2070 0 1 {name=l117 lab=vtr}
 C {lab_pin.sym} 310 2100 0 0 {name=l118 lab=vgr}
 C {lab_pin.sym} 350 2130 0 1 {name=l119 lab=xr}
 C {lab_pin.sym} 350 2100 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2100 0 0 {name=MCR l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1:8 of an OTA1 cascode} 600 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2100 0 0 {name=MCR l=1u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:12 of an OTA1 cascode} 600 2160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 2070 0 1 {name=l121 lab=xr}
 C {lab_pin.sym} 640 2100 0 0 {name=l122 lab=vbcr}
 C {lab_pin.sym} 680 2130 0 1 {name=l123 lab=zr}
 C {lab_pin.sym} 680 2100 0 1 {name=l124 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 990 2100 0 0 {name=MSR l=1.5u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1:8 of the two sense loads of a side} 930 2160 0 0 0.2 0.2 {}
+T {1:12 of the two sense loads of a side} 930 2160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1010 2070 0 1 {name=l125 lab=zr}
 C {lab_pin.sym} 970 2100 0 0 {name=l126 lab=xr}
 C {lab_pin.sym} 1010 2130 0 1 {name=l127 lab=VSS}
@@ -200,32 +200,32 @@ C {lab_pin.sym} 1670 2070 0 1 {name=l133 lab=vbr}
 C {lab_pin.sym} 1630 2100 0 0 {name=l134 lab=vgr}
 C {lab_pin.sym} 1670 2130 0 1 {name=l135 lab=vbcr}
 C {lab_pin.sym} 1670 2100 0 1 {name=l136 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2450 0 0 {name=MCDR l=2u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half of the OTA1 cascode bias diode} -60 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2450 0 0 {name=MCDR l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of the OTA1 cascode bias diode, over MCSR as in OTA1} -60 2510 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2420 0 1 {name=l137 lab=vbcr}
 C {lab_pin.sym} -20 2450 0 0 {name=l138 lab=vbcr}
-C {lab_pin.sym} 20 2480 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 20 2480 0 1 {name=l139 lab=vbsr}
 C {lab_pin.sym} 20 2450 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 330 2450 0 0 {name=M5R l=1.5u w=6.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1:8 of an OTA1 second-stage device} 270 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 2450 0 0 {name=M5R l=1.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:12 of an OTA1 second-stage device} 270 2510 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 2420 0 1 {name=l141 lab=VBCM}
 C {lab_pin.sym} 310 2450 0 0 {name=l142 lab=xr}
 C {lab_pin.sym} 350 2480 0 1 {name=l143 lab=sr}
 C {lab_pin.sym} 350 2450 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2450 0 0 {name=MFR l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1:8 of half the OTA1 footer} 600 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2450 0 0 {name=MFR l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:12 of half the OTA1 footer} 600 2510 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 2420 0 1 {name=l145 lab=sr}
 C {lab_pin.sym} 640 2450 0 0 {name=l146 lab=pdb}
 C {lab_pin.sym} 680 2480 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 680 2450 0 1 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 990 2450 0 0 {name=MH2R l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1:8 of half the OTA1 load header} 930 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 990 2450 0 0 {name=MH2R l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:12 of half the OTA1 load header} 930 2510 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1010 2420 0 1 {name=l149 lab=VDD}
 C {lab_pin.sym} 970 2450 0 0 {name=l150 lab=PD}
 C {lab_pin.sym} 1010 2480 0 1 {name=l151 lab=vor}
 C {lab_pin.sym} 1010 2450 0 1 {name=l152 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2450 0 0 {name=M7R l=0.7u w=5.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode near 1:8 of an OTA1 load, so VBCM is the CMC that the loads need} 1260 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2450 0 0 {name=M7R l=0.7u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode near 1:12 of an OTA1 load, so VBCM is the CMC that the loads need} 1260 2510 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 2420 0 1 {name=l153 lab=vor}
 C {lab_pin.sym} 1300 2450 0 0 {name=l154 lab=VBCM}
 C {lab_pin.sym} 1340 2480 0 1 {name=l155 lab=VBCM}
@@ -260,3 +260,9 @@ C {lab_pin.sym} 680 3120 0 1 {name=l173 lab=VDD}
 C {lab_pin.sym} 640 3150 0 0 {name=l174 lab=pdb}
 C {lab_pin.sym} 680 3180 0 1 {name=l175 lab=vgr}
 C {lab_pin.sym} 680 3150 0 1 {name=l176 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 990 3150 0 0 {name=MCSR l=1.5u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of the OTA1 triode copy of a sense load} 930 3210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1010 3120 0 1 {name=l177 lab=vbsr}
+C {lab_pin.sym} 970 3150 0 0 {name=l178 lab=vbcr}
+C {lab_pin.sym} 1010 3180 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 1010 3150 0 1 {name=l180 lab=VSS}

@@ -43,61 +43,61 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=PDB}
 C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
 T {pulls IB up in power-down, tail off} 1340 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MH0 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MH0 l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=VDDT}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=PD}
 C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VDD}
 T {min length header, off in power-down} 1660 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MT l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MT l=1u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=TAIL}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=IB}
 C {lab_pin.sym} 20 170 0 1 {name=l27 lab=VDDT}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=VDD}
-T {tail 8x reference, 80 uA for gm with the larger Cc} 60 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MP1 l=1u w=96u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 12x reference, 120 uA for gm with the larger Cc} 60 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MP1 l=1u w=128u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l29 lab=XA}
 C {lab_pin.sym} 300 200 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} 340 170 0 1 {name=l31 lab=TAIL}
 C {lab_pin.sym} 340 200 0 1 {name=l32 lab=TAIL}
-T {input pair, area for flicker noise, 0.6 pF a side} 380 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MP2 l=1u w=96u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, area for flicker noise, 0.76 pF a side} 380 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MP2 l=1u w=128u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l33 lab=XB}
 C {lab_pin.sym} 620 200 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 660 170 0 1 {name=l35 lab=TAIL}
 C {lab_pin.sym} 660 200 0 1 {name=l36 lab=TAIL}
 T {input pair, body to source for headroom} 700 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MC1 l=1u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MC1 l=1u w=108u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l37 lab=XA}
 C {lab_pin.sym} 940 200 0 0 {name=l38 lab=VBC}
 C {lab_pin.sym} 980 230 0 1 {name=l39 lab=ZA}
 C {lab_pin.sym} 980 200 0 1 {name=l40 lab=VSS}
 T {cascode, wide so that it saturates at fast_hot} 1020 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MC2 l=1u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MC2 l=1u w=108u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 1 {name=l41 lab=XB}
 C {lab_pin.sym} 1260 200 0 0 {name=l42 lab=VBC}
 C {lab_pin.sym} 1300 230 0 1 {name=l43 lab=ZB}
 C {lab_pin.sym} 1300 200 0 1 {name=l44 lab=VSS}
 T {cascode} 1340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MS1 l=1.5u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MS1 l=1.5u w=12.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l45 lab=ZA}
 C {lab_pin.sym} 1580 200 0 0 {name=l46 lab=XA}
 C {lab_pin.sym} 1620 230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1620 200 0 1 {name=l48 lab=VSS}
 T {load split by gate: common mode sees a diode; 1.5 um for flicker} 1660 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS2 l=1.5u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS2 l=1.5u w=12.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=ZA}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=XB}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=VSS}
 T {differential sees a current source} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MS3 l=1.5u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MS3 l=1.5u w=12.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 370 0 1 {name=l53 lab=ZB}
 C {lab_pin.sym} 300 400 0 0 {name=l54 lab=XA}
 C {lab_pin.sym} 340 430 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 340 400 0 1 {name=l56 lab=VSS}
 T {same length as M5 so M5 mirrors it} 380 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=MS4 l=1.5u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=MS4 l=1.5u w=12.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 370 0 1 {name=l57 lab=ZB}
 C {lab_pin.sym} 620 400 0 0 {name=l58 lab=XB}
 C {lab_pin.sym} 660 430 0 1 {name=l59 lab=VSS}
@@ -109,19 +109,19 @@ C {lab_pin.sym} 940 400 0 0 {name=l62 lab=IB}
 C {lab_pin.sym} 980 370 0 1 {name=l63 lab=VDDB}
 C {lab_pin.sym} 980 400 0 1 {name=l64 lab=VDD}
 T {cascode bias current, one reference} 1020 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MCD l=2u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MCD l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=l65 lab=VBC}
 C {lab_pin.sym} 1260 400 0 0 {name=l66 lab=VBC}
-C {lab_pin.sym} 1300 430 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1300 430 0 1 {name=l67 lab=VBS}
 C {lab_pin.sym} 1300 400 0 1 {name=l68 lab=VSS}
-T {diode at the same density as before, VBC about 0.2 V above Z} 1340 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M5A l=1.5u w=54u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode bias over a triode copy of the sense loads, so Z tracks their saturation voltage} 1340 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M5A l=1.5u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l69 lab=OUTP}
 C {lab_pin.sym} 1580 400 0 0 {name=l70 lab=XA}
 C {lab_pin.sym} 1620 430 0 1 {name=l71 lab=SF}
 C {lab_pin.sym} 1620 400 0 1 {name=l72 lab=VSS}
 T {second stage, about 200 uA for the output pole} 1660 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5B l=1.5u w=54u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5B l=1.5u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=OUTN}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=XB}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=SF}
@@ -139,31 +139,31 @@ C {lab_pin.sym} 620 600 0 0 {name=l82 lab=PD}
 C {lab_pin.sym} 660 570 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 660 600 0 1 {name=l84 lab=VDD}
 T {min length header, 20 mV drop} 700 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=M7A l=0.7u w=42u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=M7A l=0.7u w=42u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 630 0 1 {name=l85 lab=OUTP}
 C {lab_pin.sym} 940 600 0 0 {name=l86 lab=CMC}
 C {lab_pin.sym} 980 570 0 1 {name=l87 lab=VDDO}
 C {lab_pin.sym} 980 600 0 1 {name=l88 lab=VDD}
 T {load driven by CMFB, density matched by the VBCM replica in bias} 1020 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=M7B l=0.7u w=42u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=M7B l=0.7u w=42u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 630 0 1 {name=l89 lab=OUTN}
 C {lab_pin.sym} 1260 600 0 0 {name=l90 lab=CMC}
 C {lab_pin.sym} 1300 570 0 1 {name=l91 lab=VDDO}
 C {lab_pin.sym} 1300 600 0 1 {name=l92 lab=VDD}
 T {load driven by CMFB} 1340 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RZA w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RZA w=0.5e-6 l=0.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 1 {name=l93 lab=XA}
 C {lab_pin.sym} 1600 630 0 1 {name=l94 lab=CZA}
-T {nulling resistor, short: a longer one leaves a slow doublet} 1660 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCA model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+T {nulling resistor, short: a longer one leaves a slow doublet at slow_cold} 1660 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCA model=cap_cmim w=31e-6 l=31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l95 lab=CZA}
 C {lab_pin.sym} 0 830 0 1 {name=l96 lab=OUTP}
-T {Miller capacitor 0.73 pF, sets sampled thermal noise} 60 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 800 0 0 {name=RZB w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Miller capacitor, about 1.4 pF, sets the sampled thermal noise} 60 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 320 800 0 0 {name=RZB w=0.5e-6 l=0.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 770 0 1 {name=l97 lab=XB}
 C {lab_pin.sym} 320 830 0 1 {name=l98 lab=CZB}
 T {nulling resistor} 380 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 800 0 0 {name=CCB model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 800 0 0 {name=CCB model=cap_cmim w=31e-6 l=31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 770 0 1 {name=l99 lab=CZB}
 C {lab_pin.sym} 640 830 0 1 {name=l100 lab=OUTN}
 T {Miller capacitor} 700 840 0 0 0.15 0.15 {}
@@ -179,3 +179,9 @@ C {lab_pin.sym} 1260 800 0 0 {name=l106 lab=PD}
 C {lab_pin.sym} 1300 830 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 1300 800 0 1 {name=l108 lab=VSS}
 T {holds M5 off in power-down} 1340 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MCS l=1.5u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 1 {name=l109 lab=VBS}
+C {lab_pin.sym} 1580 800 0 0 {name=l110 lab=VBC}
+C {lab_pin.sym} 1620 830 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1620 800 0 1 {name=l112 lab=VSS}
+T {triode copy of a sense load under the cascode bias diode} 1660 840 0 0 0.15 0.15 {}
