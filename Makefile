@@ -12,7 +12,7 @@ netlists: $(NETLISTS)
 # xschem exits 1 without a netlist when HOME has no .xschem, and when many start in one second
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@
 
 test: netlists
