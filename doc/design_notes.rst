@@ -53,6 +53,39 @@ Operating point of the loop-gain benches
    plates) had no operating point either, so that integrator is parked, and
    ``sc1`` now parks the resonator plates at VCM in power-down.
 
+Output common mode in the running modulator (open)
+   The integrator outputs sit well below VCM while the modulator runs: the
+   ``cm_error`` row reads 202 mV at tt (vin 0.25), almost all of it OTA1's,
+   and 183 to 213 mV at the crossings. The switched-capacitor CMFB holds
+   out_cm - CMC = VCM - VBCM, and VBCM is about 0.2 V above the CMC that
+   OTA1's PMOS loads need, so the gap reaches the outputs one to one. The
+   OTA benches forced the output common mode to VCM with an ideal servo, so
+   none of them saw it. The new benches (``ota1_noise``, ``ota1_offset``)
+   set CMC by the CMFB's own law and measure at the real common mode. VBCM
+   must come from a replica of each OTA's output stage.
+
+Gain at fast, hot, low supply (open)
+   At the crossing of the fast process, 85 C, 1.08 V and VCM 0.54 V, OTA1
+   reaches 59.98 dB in ``ota1_ac``, below the 60 dB row, with the outputs
+   held at VCM by the bench's ideal servo. Its margin at fast_hot was
+   0.9 dB, and the lower supply takes 0.9 dB more. The first-stage outputs
+   sit at 0.35 V there, which leaves the input pair 0.37 V of drain voltage.
+   The redesigned OTA1 must reach 63 dB at every crossing at the common mode
+   of the running circuit, and the case is listed as ``crossing_ota1_gain``.
+
+Noise (open)
+   The bench ``ota1_noise`` gives 35.8 uV in band at tt against the 20 uV
+   row, 31.3 uV at slow_cold and 39.6 uV at fast_hot, from a sampled thermal
+   part of 23.5 uV and a flicker part of 27.0 uV at tt. The input pair and
+   the NMOS sense devices need more area and the first stage more current,
+   within the input-capacitance budget.
+
+Offset spread (open)
+   Thirty mismatch samples at tt (``make offset``) give a sigma of 2.04 mV
+   at OTA1's input, against 2.5 mV for 0.5% of full scale at the modulator
+   output, and the worst sample reaches -5.25 mV. The same areas that set
+   the flicker noise set the offset.
+
 OTA2
 ----
 
@@ -87,6 +120,29 @@ Integrator state at reset release
    also arms the strobe), and x1 is 3 uV at the same point. RST must
    therefore fall in phase 2, as the model assumes: released in phase 1 it
    costs one more forced decision.
+
+Benches
+-------
+
+Half-scale input of the dc bench
+   The dc deck drove each input with VCM plus or minus vin times vref/4, so
+   the differential input was half the vin that the function rows name. Its
+   post-processing measured the applied input and compared the bitstream
+   with that, so the rows passed at half their inputs without notice. The
+   deck now applies VCM plus or minus vin times vref/2, and ``post.py``
+   refuses to print a figure when the measured input differs from the
+   row's vin by more than 1% of it.
+
+Gate leakage noise in the noise bench
+   With the virtual grounds held at VCMI through 1e8 ohm, as in the
+   loop-gain benches, ``.noise`` showed a 1/f-shaped part from the gate
+   tunnelling current of the input pair and of the phase-2 switches at the
+   virtual ground (173 and 137 nV/rtHz at 1 kHz). A continuous-time
+   analysis integrates that current on Ci, while the running integrator
+   takes only one cycle's charge of it per sample, hundreds of times less.
+   It added about 4.8e-10 V2 to the band. Noiseless 1 Mohm resistors now
+   hold the virtual grounds, closer to the impedance that the switched
+   capacitors present at the clock rate, and this part falls to 2e-12 V2.
 
 Bias
 ----

@@ -100,16 +100,103 @@ the gain there rose from 58.0 to 60.9 dB.
 Noise
 -----
 
-An ``.noise`` analysis of OTA1 in the open-loop bench ``ota1_ac`` at tt
-(run by hand on the deck and netlist of commit c62154f) gives an
-input-referred density of 17.6 nV/rtHz at 10 MHz and 340 nV/rtHz at 1 kHz.
-This is an estimate from ``.noise``, since ngspice has no periodic noise
-analysis. The sampled thermal part, taken as the density times the
-closed-loop noise bandwidth (pi/2 times 70 MHz) over the OSR, is about
-5e-10 V2 in band, and the flicker part integrated over the band about 7e-10
-V2, together roughly ten times the 1.2e-10 V2 allotted to it. Together with kT/C
-(6.9e-10 V2 at fast_hot) and quantization noise (1.4e-9 V2) this would leave
-the SNDR near 69.8 dB, short of the 70 dB row. Larger input-pair area and
-more first-stage current are the levers, traded against the input capacitance
-budget; the SNDR row and its model run are not built yet and stay on the
-pending list.
+The bench ``ota1_noise`` holds OTA1 in phase 2 as ``ota1_stb`` does, with
+the feedback capacitors, the switches of ``sc1``, the CMFB and the parked
+second integrator, biased by the bias cell. CMC is set by the CMFB's own law
+(out_cm - CMC = VCM - VBCM), so the outputs sit at the common mode of the
+running modulator (0.41 V at tt), and the noise is referred to a source in
+series with the input pair. The figure is an estimate from ``.noise``,
+because ngspice has no periodic noise analysis. It is built from three
+readings of the same deck:
+
+- the white density, read at 10 MHz less the 1/f share extrapolated from
+  10 kHz;
+- the unity-gain frequency of the loop gain, measured as in ``ota1_stb``,
+  so that the sampled thermal part is the white density times pi/2 times
+  that frequency, divided by the OSR of 64;
+- the rest of the density integrated from 152.6 Hz (one bin of a
+  2^16-cycle record) to 78.125 kHz, which is the flicker part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - white density
+     - flicker corner
+     - loop unity-gain frequency
+     - sampled thermal
+     - flicker
+     - in-band total
+   * - tt
+     - 17.8 nV/rtHz
+     - 364 kHz
+     - 71.0 MHz
+     - 23.5 uV
+     - 27.0 uV
+     - 35.8 uV
+   * - slow_cold
+     - 17.4 nV/rtHz
+     - 311 kHz
+     - 53.0 MHz
+     - 19.8 uV
+     - 24.3 uV
+     - 31.3 uV
+   * - fast_hot
+     - 18.2 nV/rtHz
+     - 403 kHz
+     - 87.7 MHz
+     - 26.8 uV
+     - 29.2 uV
+     - 39.6 uV
+
+These are ``signoff sim signoff/rinzo.toml ota1_noise --corner CORNER`` at
+commit c64aa1f, on the schematic netlist. Every corner is above the 20 uV
+(4e-10 V2) row, which is on the pending list while OTA1 is resized. At
+1 kHz the flicker noise comes from the input pair and the NMOS sense devices
+in a ratio of about 1.4 to 1 in power, and the white floor mostly from the
+channel noise of the input pair. At fast_hot the total (1.6e-9 V2) with kT/C
+(6.9e-10 V2) and quantization noise (1.4e-9 V2) leaves about 69.3 dB before
+harmonics, short of the 70 dB row.
+
+The device breakdown of ``.noise`` lists both rppd nulling resistors as
+sources (0.77 nV/rtHz together at 10 MHz, referred to the input, and about
+5 nV/rtHz at 100 MHz), so the kit's poly resistors are not silent in this
+analysis. The virtual grounds are held at VCMI through noiseless 1 Mohm
+resistors, because a continuous-time analysis integrates gate-leakage noise
+on Ci (see the design notes).
+
+Offset
+------
+
+``make offset`` draws 30 fixed-seed mismatch samples at tt of the bench
+``ota1_offset``: OTA1 and the bias cell, inputs at VCMI, CMC set by the CMFB
+law, and a slow differential servo that finds the input which nulls the
+output. Its figures, from ``make offset`` at commit c64aa1f on the
+schematic netlist (mismatch in OTA1, the bias cell and the bench's IB2
+load):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - differential, at OTA1's input
+   * - mean of 30 samples
+     - -0.15 mV
+   * - sigma (30 samples)
+     - 2.04 mV
+   * - worst sample (seed 2)
+     - -5.25 mV
+   * - allowed, 0.5% of full scale
+     - 2.5 mV
+   * - samples beyond it
+     - 8 of 30
+
+The offset is referred to the modulator's input as follows. Cs1's OTA-side
+plate is held at VCMI in phase 1 and meets the virtual ground, VCMI plus the
+offset, in phase 2, so every cycle moves Cs1 times the offset into Ci1
+beside Cs1 times the input. The offset therefore adds to the input one to
+one, and an error of 0.5% of full scale (0.5 V differential) at the dc
+row's output is 2.5 mV at OTA1's input. The resonator capacitor samples the
+same offset, which changes this by 0.6%. A sigma of 2.04 mV leaves no room
+for that error, so the input pair and the sense devices need more area in
+the resized OTA1 for offset as well as for noise.

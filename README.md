@@ -111,7 +111,9 @@ levels above them are hand-written SPICE in `spice/` (`integ1`, `integ2`,
 `rinzo`), with estimated wire loads on the nets between leaves. The sizing of
 OTA1 from the error budget is in `doc/ota1_design.rst`, the review of the plan
 in `doc/design_review.rst`, the design failures met so far in
-`doc/design_notes.rst`, and the switch sizing sweep in `doc/switch_sweep.md`.
+`doc/design_notes.rst`, the switch sizing sweep in `doc/switch_sweep.md`, and
+the runs at the crossings of the specification's ranges in
+`doc/crossings.rst`.
 
 ## Verification
 
@@ -125,9 +127,10 @@ each corner before it compares the self-test counts.
 |---|---|---|
 | startup | bias | bias_startup |
 | ota1_ac | ota1, bias | ota1_gain |
+| ota1_noise | the first integrator in phase 2, the second parked, bias; CMC by the CMFB's law | ota1_noise |
 | ota1_stb, ota2_stb | one integrator in phase 2, the other parked, bias, comparator | ota1_stability, ota1_cm_stability, ota2_stability, ota2_cm_stability |
 | integ1_step | integ1, integ2, clockgen, bias | integ1_settling |
-| dc, sine | rinzo | function, function_mismatch, function_tt |
+| dc, sine | rinzo | function, function_mismatch, function_tt, cm_error |
 | wake | rinzo, two runs | wakeup, wakeup_stretch |
 | pd | rinzo | pd_current, pd_pins |
 | power | rinzo | active_power |
@@ -179,3 +182,9 @@ By hand:
     make test     # builds the netlists, runs signoff on every configuration, pytest, and prints signoff/pending
 
 `make switch-sweep` repeats the switch sweep of `doc/switch_sweep.md`.
+`make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges and writes the table of `doc/crossings.rst`, and
+`make offset` prints the mean and sigma of OTA1's offset over 30 mismatch
+samples. Both run two simulations at once (`JOBS=1` for one) and neither is
+part of CI, because their configurations live in `scripts/`, outside
+`signoff/`.
