@@ -131,7 +131,9 @@ Half-scale input of the dc bench
    with that, so the rows passed at half their inputs without notice. The
    deck now applies VCM plus or minus vin times vref/2, and ``post.py``
    refuses to print a figure when the measured input differs from the
-   row's vin by more than 1% of it.
+   row's vin by more than 1% of it. At the true inputs ``function`` reads
+   at most 0.19% (fast_hot, vin -0.5) and ``function_mismatch`` 0.82%
+   (sample 2 of 5), so both rows still hold.
 
 Gate leakage noise in the noise bench
    With the virtual grounds held at VCMI through 1e8 ohm, as in the

@@ -76,16 +76,16 @@ def dc_error_pct(bits, vin_fs):
 
 
 def checked_input_fs(measured_fs, requested_fs, tolerance=0.01):
-    """The measured input in FS, once it lies within tolerance times the requested input of it.
+    """The measured input in FS, if it lies within tolerance times the requested input of it.
 
-    A bench that applied another input than the one its row names must not
-    produce a figure, so any larger difference raises ValueError.
+    Otherwise ValueError, so that a bench that applied another input than
+    the one its row names gives no figure.
     """
     measured = _finite_scalar(measured_fs, "measured input")
     requested = _finite_scalar(requested_fs, "requested input")
     if abs(measured - requested) > tolerance * abs(requested):
-        raise ValueError(f"the bench applied {measured:.6g} FS where {requested:.6g} FS was requested "
-                         f"(more than {100 * tolerance:g}% apart)")
+        raise ValueError(f"the bench applied {measured:.6g} FS where {requested:.6g} FS was requested, "
+                         f"a difference of more than {100 * tolerance:g}% of the request")
     return measured
 
 
