@@ -53,38 +53,63 @@ Operating point of the loop-gain benches
    plates) had no operating point either, so that integrator is parked, and
    ``sc1`` now parks the resonator plates at VCM in power-down.
 
-Output common mode in the running modulator (open)
-   The integrator outputs sit well below VCM while the modulator runs: the
-   ``cm_error`` row reads 202 mV at tt (vin 0.25), almost all of it OTA1's,
-   and 183 to 213 mV at the crossings. The switched-capacitor CMFB holds
-   out_cm - CMC = VCM - VBCM, and VBCM is about 0.2 V above the CMC that
-   OTA1's PMOS loads need, so the gap reaches the outputs one to one. The
-   OTA benches forced the output common mode to VCM with an ideal servo, so
-   none of them saw it. The new benches (``ota1_noise``, ``ota1_offset``)
-   set CMC by the CMFB's own law and measure at the real common mode. VBCM
-   must come from a replica of each OTA's output stage.
+Output common mode in the running modulator
+   The integrator outputs sat about 0.2 V below VCM while the modulator ran
+   (the ``cm_error`` row read 202 mV at tt). The switched-capacitor CMFB
+   holds out_cm - CMC = VCM - VBCM, and VBCM came from a 2/0.5 um diode at
+   about 1.6 times too low a current density, 0.2 V above the CMC that the
+   PMOS loads need. The OTA benches forced the output common mode to VCM
+   with an ideal servo, so none of them saw it. VBCM now comes from a 1:12
+   replica of one side of OTA1 in the bias cell (tail, cascode, sense loads,
+   second stage, footer, header and a diode-connected load), and every OTA
+   bench sets CMC by the CMFB's own law. ``cm_error`` reads 9.0, 15.5 and
+   8.5 mV at tt, slow_cold and fast_hot (vin 0.25).
 
-Gain at fast, hot, low supply (open)
-   At the crossing of the fast process, 85 C, 1.08 V and VCM 0.54 V, OTA1
-   reaches 59.98 dB in ``ota1_ac``, below the 60 dB row, with the outputs
-   held at VCM by the bench's ideal servo. Its margin at fast_hot was
-   0.9 dB, and the lower supply takes 0.9 dB more. The first-stage outputs
-   sit at 0.35 V there, which leaves the input pair 0.37 V of drain voltage.
-   The redesigned OTA1 must reach 63 dB at every crossing at the common mode
-   of the running circuit, and the case is listed as ``crossing_ota1_gain``.
+Replica fed from the OTA1 reference node
+   The first replica took its tail gate from IB1, the node that OTA1's
+   reference diode sets. In a bench without OTA1 (OTA2 alone) that node was
+   set by another device and the replica's current was wrong, which moved
+   OTA2's output common mode by 80 to 100 mV. The replica now has a diode
+   of its own, fed from the bias core.
 
-Noise (open)
-   The bench ``ota1_noise`` gives 35.8 uV in band at tt against the 20 uV
-   row, 31.3 uV at slow_cold and 39.6 uV at fast_hot, from a sampled thermal
-   part of 23.5 uV and a flicker part of 27.0 uV at tt. The input pair and
-   the NMOS sense devices need more area and the first stage more current,
-   within the input-capacitance budget.
+Finger width of the replicated devices
+   With the replica in place OTA1's output common mode still sat 34 to 58 mV
+   above VCM and OTA2's 6 to 26 mV, because the devices that set each
+   current were of different finger widths: OTA1's tail was one 24 um finger
+   mirrored from a 2 um reference, and the sense loads, second stage and
+   loads of OTA1, OTA2 and the replica had fingers of 2.1 to 18 um. The
+   narrow-width effect changes the threshold between such fingers. Every
+   mirrored device is now built of one unit finger shared by OTA1, OTA2 and
+   the replica (tail 2 or 1 um as its reference, sense loads 2.1 um, second
+   stage 4.5 um, loads 3.5 um, cascodes 9 um), and both OTAs sit within
+   19 mV of VCM at tt, slow_cold, fast_hot and the fast, 85 C, 1.08 V
+   crossing in ``ota1_ac`` and its OTA2 copy.
 
-Offset spread (open)
-   Thirty mismatch samples at tt (``make offset``) give a sigma of 2.04 mV
-   at OTA1's input, against 2.5 mV for 0.5% of full scale at the modulator
-   output, and the worst sample reaches -5.25 mV. The same areas that set
-   the flicker noise set the offset.
+Sense loads in triode at fast corners
+   Each cascode of the first stage stands on two sense devices whose gates
+   are the first-stage outputs, so those outputs sit one sense-device Vgs
+   above ground and must hold both the sense device's and the cascode's
+   saturation voltages. At fast_hot the NMOS threshold of these lengths is
+   about 0.12 V and both devices fell into triode, which set the gain (61.4
+   dB at fast_hot and 60.3 dB at fast, 85 C, 1.08 V). Three attempts were
+   made. Sense loads 2 um long with a second stage of the same length lowered
+   the threshold further and left 56 dB at fast_hot. Strongly inverted sense
+   loads of 1.5 um mirrored into a 1 um second stage multiplied its current
+   and gave 34 dB. A cascode bias made of a diode over a triode copy of a
+   sense load (so the cascode's source follows the sense load's saturation
+   voltage) with cascodes three times wider gave 63.0 dB at fast_hot and
+   62.2 dB at fast, 85 C, 1.08 V, which is kept. That crossing stays 0.8 dB
+   short of the 63 dB target and is listed in ``signoff/pending``.
+
+Noise against settling
+   The sampled thermal part of OTA1's noise falls with the Miller
+   capacitance at a fixed unity-gain frequency, so the tail was raised to
+   120 uA and the Miller capacitors to 1.4 pF. With the 5 um nulling resistor
+   of the first cut the larger capacitor left a slow pole-zero doublet, and
+   the settling row at slow_cold rose to 36 to 50 ns. A 0.7 um resistor puts
+   the zero near the output pole and gives 25.2 ns. The noise row is met
+   with little margin (19.7 uV at fast_hot), because the unity-gain frequency
+   at fast_hot is 1.5 times that at slow_cold, where settling needs it.
 
 OTA2
 ----

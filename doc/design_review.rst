@@ -157,7 +157,7 @@ not exist yet and is listed there as well.
        node with no operating point in an AC bench.
      - minor
      - The CMFB is its own cell; AC benches close the common-mode loop at DC
-       only, through a servo behind a 1e9 H choke.
+       only, through a servo that follows the CMFB's own law (F1).
      - ``ota1_ac``, ``ota1_stb``, ``ota2_stb``
    * - P6
      - After reset the first decision rests on offset and noise.
@@ -176,3 +176,75 @@ not exist yet and is listed there as well.
        minimum-length footers and headers, and the ``pd`` bench also prints
        the current that every bench pin delivers.
      - ``pd`` bench, project row ``pd_pins``
+
+Review of the first landing
+---------------------------
+
+The first landing was read again with its netlists, waveforms and short runs
+of its own benches at crossings of the specification's ranges. The findings
+and their fixes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - OTA1's output common mode sat about 0.2 V below VCM in the running
+       modulator, because VBCM came from a diode at the wrong current density
+       and the CMFB carries any gap between VBCM and the CMC that the loads
+       need to the output. Every OTA bench forced the common mode to VCM.
+     - serious
+     - VBCM comes from a 1:12 replica of one side of OTA1 (tail, cascode,
+       sense loads, second stage and load) built from the same unit fingers,
+       which OTA2 shares. Every OTA bench sets CMC by the CMFB's law.
+     - project row ``cm_error`` on the dc bench; ``ota1_ac`` prints the
+       common-mode error at zero output
+   * - F2
+     - OTA1's gain was 59.98 dB at fast, 85 C, 1.08 V and 35 to 58 dB at the
+       x1 swing.
+     - serious
+     - More current and a cascode bias over a triode copy of the sense loads,
+       which keeps the sense loads and cascodes saturated at fast corners.
+       The crossing at fast, 85 C, 1.08 V stays short of the 63 dB target and
+       of 50 dB at the swing (``signoff/pending``).
+     - ``ota1_gain``, project row ``ota1_gain_swing``, ``make crossings``
+   * - F3
+     - The dc bench applied half of the input that the function rows state.
+     - serious
+     - The deck applies vin of full scale and ``post.py`` refuses a record
+       whose input differs from the requested one by more than 1%.
+     - ``function``, ``function_mismatch``; tests of ``checked_input_fs``
+   * - F4
+     - OTA1's in-band noise was about ten times its allotment.
+     - serious
+     - Input pair of 128 by 1 um a side, tail of 120 uA, sense loads 1.5 um
+       long and a 1.4 pF Miller capacitor.
+     - project row ``ota1_noise``
+   * - F5
+     - A whole sign-off run cost about 12,400 CPU-s, too much for a 2-core CI
+       machine.
+     - serious
+     - See the run-cost section of the README.
+     - README run-cost table
+   * - F6
+     - function_mismatch read 0.82% against 1% at a quarter of full scale.
+     - minor
+     - The larger input pair and sense loads; the row is now measured at half
+       of full scale.
+     - ``function_mismatch``; ``make offset``
+   * - F7
+     - The schematics were grids of devices joined by labels, ``.subckt``
+       was restored by regular expressions, a document named a machine path,
+       and IB1 moved about 10% over the supply range.
+     - minor
+     - OTA1 and the CMFB are drawn as circuits and xschem writes ``.subckt``
+       itself (``top_is_subckt``). The other leaves and IB1's supply
+       dependence are open (``signoff/pending``).
+     - netlist comparison of the old and new sheets (identical devices and
+       connections)
+

@@ -18,7 +18,7 @@ The single-device switches at VREFP, VREFN and VCMI sit away from mid-rail and c
 
 ## Results
 
-The results below were printed by `python3 scripts/switch_sweep.py` on 2026-12-23 (ngspice-45, IHP SG13G2 models from /opt/pdk). The script writes its decks and logs to build/switch_sweep/.
+The results below were printed by `python3 scripts/switch_sweep.py` on 2026-12-23 (ngspice-45, IHP SG13G2 models from the kit under $PDK_ROOT). The script writes its decks and logs to build/switch_sweep/.
 
 Threshold is the gate voltage at which the drain current reaches 100 nA x W/L at a drain-source voltage of 50 mV, with source and bulk at the rail (W = 1 um).
 
