@@ -104,11 +104,11 @@ Sense loads in triode at fast corners
 Noise against settling
    The sampled thermal part of OTA1's noise falls with the Miller
    capacitance at a fixed unity-gain frequency, so the tail was raised to
-   120 uA and the Miller capacitors to 1.4 pF. With the 5 um nulling resistor
+   120 uA and the Miller capacitors to 31 um squares (about 1.45 pF). With the 5 um nulling resistor
    of the first cut the larger capacitor left a slow pole-zero doublet, and
    the settling row at slow_cold rose to 36 to 50 ns. A 0.7 um resistor puts
-   the zero near the output pole and gives 25.2 ns. The noise row is met
-   with little margin (19.7 uV at fast_hot), because the unity-gain frequency
+   the zero near the output pole and gives 29.1 ns. The noise row is met
+   with little margin (19.4 uV at fast_hot), because the unity-gain frequency
    at fast_hot is 1.5 times that at slow_cold, where settling needs it.
 
 OTA2

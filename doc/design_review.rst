@@ -223,7 +223,7 @@ and their fixes:
      - OTA1's in-band noise was about ten times its allotment.
      - serious
      - Input pair of 128 by 1 um a side, tail of 120 uA, sense loads 1.5 um
-       long and a 1.4 pF Miller capacitor.
+       long and a 1.45 pF Miller capacitor.
      - project row ``ota1_noise``
    * - F5
      - A whole sign-off run cost about 12,400 CPU-s, too much for a 2-core CI

@@ -204,7 +204,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -20 -820 0 0 {name=MH0 l=0.13u w=24u ng=1 m=1 mod
 C {lab_pin.sym} 0 -820 0 1 {name=l9 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -720 0 0 {name=MT l=1u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -720 0 1 {name=l10 lab=VDD}
-T {min length header, off in power-down} 40 -750 0 0 0.12 0.12 {}
+T {min length header, off in power-down} 40 -850 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -490 -800 0 0 {name=MH2 l=0.13u w=45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -470 -800 0 1 {name=l11 lab=VDD}
 T {min length header, 20 mV drop} -450 -830 0 0 0.12 0.12 {}
@@ -242,3 +242,14 @@ C {sg13g2_pr/cap_cmim.sym} 400 -340 0 0 {name=CCB model=cap_cmim w=31e-6 l=31e-6
 C {sg13g2_pr/sg13_lv_nmos.sym} 610 -380 0 1 {name=MKB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 590 -380 0 0 {name=l24 lab=VSS}
 T {input pair, body to source for headroom} 680 -350 0 0 0.12 0.12 {}
+T {power-down inverter, min size} -1340 -700 0 0 0.12 0.12 {}
+T {tail 12x reference, 120 uA for gm with the larger Miller capacitors} 40 -700 0 0 0.12 0.12 {}
+T {input pair 128/1 um, area for flicker noise and offset, about 0.76 pF a side} 230 -600 0 0 0.12 0.12 {}
+T {cascode, wide so that it saturates at fast corners} 230 -430 0 0 0.12 0.12 {}
+T {sense loads split by gate: the common mode sees a diode, a differential signal a current source; 1.5 um for flicker} 230 -220 0 0 0.12 0.12 {}
+T {second stage, same length as the sense loads so it mirrors them, about 160 uA at tt} 540 -250 0 0 0.12 0.12 {}
+T {load driven by CMC, unit fingers shared with the VBCM replica} 540 -540 0 0 0.12 0.12 {}
+T {nulling resistor, short: a longer one leaves a slow doublet at slow_cold} 420 -450 0 0 0.12 0.12 {}
+T {Miller capacitor, 1.45 pF, sets the sampled thermal noise} 420 -350 0 0 0.12 0.12 {}
+T {holds the second stage off in power-down} 660 -350 0 0 0.12 0.12 {}
+T {triode copy of a sense load under the cascode bias diode} -900 -310 0 0 0.12 0.12 {}
