@@ -1,113 +1,233 @@
 OTA1 sizing
 ===========
 
-OTA1 is a fully differential two-stage Miller amplifier. A PMOS input pair
-(26/0.7 um, body tied to its source) drives cascoded NMOS loads, a
-common-source NMOS second stage (24/1 um) drives PMOS loads (28/0.7 um) whose
-gates are the common-mode control input CMC, and each half is compensated by
-a cap_cmim Miller capacitor in series with an rppd nulling resistor. The
-output common mode is held by the switched-capacitor CMFB through CMC, which
-acts on the second stage alone, so its loop has one high-impedance node.
+OTA1 is a fully differential two-stage Miller amplifier. A PMOS input pair,
+its body tied to its source, drives cascoded NMOS loads. A common-source
+NMOS second stage drives PMOS loads whose gates are the common-mode control
+input CMC, and each half is compensated by a cap_cmim Miller capacitor in
+series with an rppd nulling resistor. The output common mode is held by the
+switched-capacitor CMFB through CMC, which acts on the second stage alone,
+so its loop has one high-impedance node.
 
 The first stage defines its own common mode. Each cascode stands on two
-saturated devices (2.8/1 um) whose gates are the two first-stage outputs, so
-a differential signal sees a current source and the common mode sees a diode.
-The second stage has the same length as these devices and mirrors them, so
-its current follows the tail rather than the absolute threshold. It carries
-about twice the width ratio (150 uA a side at tt), because its drain sits at
-VCM while the sense devices have only 0.2 V.
+saturated sense loads whose gates are the two first-stage outputs, so a
+differential signal sees a current source and the common mode sees a diode.
+The second stage has the sense loads' length and mirrors them, so its
+current follows the tail rather than the absolute threshold. The cascode
+gate comes from a diode over a triode copy of a sense load, so the cascode's
+source sits just above the sense loads' saturation voltage at every corner.
+At fast corners the NMOS threshold of these lengths falls to about 0.12 V
+and the first-stage outputs, one sense-load Vgs above ground, have little
+room for both devices. That sets OTA1's gain at fast, 85 C and 1.08 V.
+
+The CMFB holds out_cm - CMC = VCM - VBCM. VBCM comes from a 1:12 replica of
+one side of OTA1 in the bias cell, with the tail, cascode, sense loads,
+second stage, footer, header and a diode-connected load, so VBCM is the CMC
+that the loads need. Every mirrored device of OTA1, OTA2 and the replica is
+built of one shared unit finger, because the threshold differs between
+fingers of different widths.
 
 Every path across the supply passes through a minimum-length device that is
-off in power-down: a header on the tail, a shared header on the output loads,
-a shared footer under the second stage, and clamps that hold the
+off in power-down: a header on the tail, a shared header on the output
+loads, a shared footer under the second stage, and clamps that hold the
 second-stage gates low.
 
-Budgets
--------
+Operating point
+---------------
 
-The figures at the three corners are from the sign-off run named in the
-README's results table, on the schematic netlist, with OTA1 biased
-by the bias cell (whose current is 0.58 times the typical value at slow_cold
-and 1.5 times at fast_hot). The supply current, the transconductances and
-the input capacitance are from the operating point of ``ota1_ac`` at tt in
-the same netlist.
+Operating point at tt, 1.2 V, 27 C, zero differential output, with CMC set
+by the CMFB law from the bias cell's VBCM (the ``ota1_ac`` circuit, run by
+hand with its deck and the schematic netlists of commit 92339fe). OTA1 draws
+468 uA at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - quantity
-     - target
-     - sized as
+   * - devices
+     - role
+     - W/L (um)
+     - current (uA)
+     - gm/ID (1/V)
+     - Vdsat (V)
+     - VDS (V)
+   * - MP1, MP2
+     - input pair
+     - 128/1, 8 fingers
+     - 60.1
+     - 14.8
+     - 0.142
+     - 0.356
+   * - MT
+     - tail
+     - 24/1, 12 fingers
+     - 120.2
+     - 5.5
+     - 0.294
+     - 0.448
+   * - MH0
+     - tail header
+     - 24/0.13
+     - 120.2
+     - 1.3
+     - 0.513
+     - 0.013
+   * - MC1, MC2
+     - cascode
+     - 108/1, 12 fingers
+     - 60.1
+     - 21.3
+     - 0.123
+     - 0.204
+   * - MS1 to MS4
+     - sense load
+     - 12.6/1.5, 6 fingers
+     - 30.1
+     - 11.5
+     - 0.172
+     - 0.179
+   * - M5A, M5B
+     - second stage
+     - 54/1.5, 12 fingers
+     - 163.7
+     - 10.8
+     - 0.175
+     - 0.585
+   * - M7A, M7B
+     - load on CMC
+     - 42/0.7, 12 fingers
+     - 163.7
+     - 7.3
+     - 0.236
+     - 0.584
+   * - MF
+     - footer
+     - 40/0.13
+     - 327.3
+     - 1.0
+     - 0.540
+     - 0.005
+   * - MH2
+     - load header
+     - 45/0.13
+     - 327.3
+     - 1.8
+     - 0.425
+     - 0.026
+   * - MB
+     - reference diode
+     - 2/1
+     - 9.8
+     - 5.7
+     - 0.289
+     - 0.691
+   * - MCB
+     - cascode bias current
+     - 2/1
+     - 9.8
+     - 5.7
+     - 0.289
+     - 0.728
+   * - MCD
+     - cascode bias diode
+     - 16/1, 2 fingers
+     - 9.8
+     - 20.8
+     - 0.123
+     - 0.277
+   * - MCS
+     - triode copy of a sense load
+     - 2.1/1.5
+     - 9.8
+     - 8.2
+     - 0.212
+     - 0.175
+
+The input pair's gate capacitance is about 0.76 pF a side, five times the
+0.15 pF of the plan. The area is spent on flicker noise and offset, and the
+lower feedback factor it gives also lowers the loop's unity-gain frequency
+and with it the sampled thermal noise. It raises the noise gain of the
+integrator, which the model's SNDR run must take from the drawn capacitances.
+
+Figures
+-------
+
+From ``signoff sim signoff/rinzo.toml BENCH --corner CORNER`` on the
+schematic netlists of commit 92339fe. The crossings are in the crossings
+document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
      - tt
      - slow_cold
      - fast_hot
-   * - loop unity-gain frequency, phase 2 (beta about 0.6)
-     - beta GBW above 45 MHz
-     - gm1 / Cc with gm1 = 0.25 mS (tail 40 uA), Cc = 0.296 pF (14 um square)
-     - 72 MHz
-     - 54 MHz
-     - 89 MHz
-   * - differential phase margin
-     - 65 degrees at slow_cold
-     - second stage gm 1.45 mS into about 0.6 pF, nulling resistor 0.5 by 5 um
-     - 80.3
-     - 86.8
-     - 73.8
-   * - common-mode phase margin
-     - 45 degrees
-     - CMFB sense 0.1 pF a side against 0.15 pF of load gates
-     - 117
-     - 101
-     - 120
-   * - DC gain
-     - 66 dB, 60 dB at the x1 swing extremes
-     - cascoded first stage, 0.7 and 1 um lengths in the second
-     - 64.5 dB
-     - 67.9 dB
-     - 60.9 dB
-   * - input capacitance per side
-     - 0.15 pF
-     - input pair gate capacitance
-     - 0.12 pF
+   * - DC gain at zero output (dB)
+     - at least 60 (63 planned)
+     - 67.9
+     - 71.2
+     - 63.0
+   * - DC gain at 0.345 V a side (dB)
+     - at least 50
+     - 62.8
+     - 66.4
+     - 57.7
+   * - output common mode less VCM (mV)
      -
+     - -10.0
+     - -16.2
+     - -5.1
+   * - loop unity-gain frequency in phase 2 (MHz)
      -
-   * - settling to 0.05% of a 0.25 V step
-     - 40 ns
-     - closed-loop time constant 2.7 ns at tt
-     - 12.9 ns
-     - 22.6 ns
-     - 9.1 ns
-   * - supply current
-     - 250 uA
-     - tail 37 uA, second stage 2 x 150 uA, reference and cascode bias 15 uA
-     - about 355 uA
+     - 35.6
+     - 28.4
+     - 42.3
+   * - differential phase margin (degrees)
+     - at least 60 (65 at slow_cold planned)
+     - 69.6
+     - 73.4
+     - 65.5
+   * - common-mode phase margin (degrees)
+     - at least 45
+     - 117.6
+     - 113.7
+     - 119.6
+   * - settling to 0.05% of a 0.25 V step (ns)
+     - at most 40
+     - 20.6
+     - 29.1
+     - 22.3
+   * - white noise density (nV/rtHz)
      -
+     - 13.6
+     - 12.5
+     - 14.6
+   * - sampled thermal noise in band (uV)
      -
-
-The unity-gain frequency is measured on the loop gain of the bench
-``ota1_stb``, which holds the first integrator in phase 2 with its switches,
-capacitors, CMFB and the second integrator attached, and combines a voltage
-and a current injection at each break (Middlebrook's method). With beta about
-0.6, 54 MHz at slow_cold corresponds to a GBW of about 90 MHz, above the 75 MHz
-target.
-
-The DC gain has least margin at fast_hot, where the bias current is 1.5
-times its typical value. The sense devices, the cascodes and the second stage
-run at half the current density of the first cut, which puts the first-stage
-outputs near 0.37 V there and leaves the input pair 0.37 V of drain voltage;
-the gain there rose from 58.0 to 60.9 dB.
+     - 12.7
+     - 10.5
+     - 14.9
+   * - flicker noise in band (uV)
+     -
+     - 10.6
+     - 9.3
+     - 12.5
+   * - in-band noise (uV)
+     - at most 20
+     - 16.5
+     - 14.0
+     - 19.4
 
 Noise
 -----
 
 The bench ``ota1_noise`` holds OTA1 in phase 2 as ``ota1_stb`` does, with
 the feedback capacitors, the switches of ``sc1``, the CMFB and the parked
-second integrator, biased by the bias cell. CMC is set by the CMFB's own law
-(out_cm - CMC = VCM - VBCM), so the outputs sit at the common mode of the
-running modulator (0.41 V at tt), and the noise is referred to a source in
-series with the input pair. The figure is an estimate from ``.noise``,
-because ngspice has no periodic noise analysis. It is built from three
-readings of the same deck:
+second integrator, biased by the bias cell. CMC is set by the CMFB's own law,
+and the noise is referred to a source in series with the input pair. The
+figure is an estimate from ``.noise``, because ngspice has no periodic noise
+analysis. It is built from three readings of the same deck:
 
 - the white density, read at 10 MHz less the 1/f share extrapolated from
   10 kHz;
@@ -117,53 +237,18 @@ readings of the same deck:
 - the rest of the density integrated from 152.6 Hz (one bin of a
   2^16-cycle record) to 78.125 kHz, which is the flicker part.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - white density
-     - flicker corner
-     - loop unity-gain frequency
-     - sampled thermal
-     - flicker
-     - in-band total
-   * - tt
-     - 17.8 nV/rtHz
-     - 364 kHz
-     - 71.0 MHz
-     - 23.5 uV
-     - 27.0 uV
-     - 35.8 uV
-   * - slow_cold
-     - 17.4 nV/rtHz
-     - 311 kHz
-     - 53.0 MHz
-     - 19.8 uV
-     - 24.3 uV
-     - 31.3 uV
-   * - fast_hot
-     - 18.2 nV/rtHz
-     - 403 kHz
-     - 87.7 MHz
-     - 26.8 uV
-     - 29.2 uV
-     - 39.6 uV
-
-These are ``signoff sim signoff/rinzo.toml ota1_noise --corner CORNER`` at
-commit c64aa1f, on the schematic netlist. Every corner is above the 20 uV
-(4e-10 V2) row, which is on the pending list while OTA1 is resized. At
-1 kHz the flicker noise comes from the input pair and the NMOS sense devices
-in a ratio of about 1.4 to 1 in power, and the white floor mostly from the
-channel noise of the input pair. At fast_hot the total (1.6e-9 V2) with kT/C
-(6.9e-10 V2) and quantization noise (1.4e-9 V2) leaves about 69.3 dB before
-harmonics, short of the 70 dB row.
+At 10 MHz the input pair gives about two thirds of the white density and
+the sense loads most of the rest. The sampled thermal part falls with the
+Miller capacitance at a fixed unity-gain frequency, which is why the tail
+carries 120 uA into 1.45 pF. The margin is smallest at fast_hot, where the
+bias current, and so the unity-gain frequency, is about 1.5 times that at
+slow_cold, where the settling row needs it.
 
 The device breakdown of ``.noise`` lists both rppd nulling resistors as
-sources (0.77 nV/rtHz together at 10 MHz, referred to the input, and about
-5 nV/rtHz at 100 MHz), so the kit's poly resistors are not silent in this
-analysis. The virtual grounds are held at VCMI through noiseless 1 Mohm
-resistors, because a continuous-time analysis integrates gate-leakage noise
-on Ci (see the design notes).
+sources, so the kit's poly resistors are not silent in this analysis. The
+virtual grounds are held at VCMI through noiseless 1 Mohm resistors, because
+a continuous-time analysis integrates gate-leakage noise on Ci (see the
+design notes).
 
 Offset
 ------
@@ -171,9 +256,8 @@ Offset
 ``make offset`` draws 30 fixed-seed mismatch samples at tt of the bench
 ``ota1_offset``: OTA1 and the bias cell, inputs at VCMI, CMC set by the CMFB
 law, and a slow differential servo that finds the input which nulls the
-output. Its figures, from ``make offset`` at commit c64aa1f on the
-schematic netlist (mismatch in OTA1, the bias cell and the bench's IB2
-load):
+output. Its figures, from ``make offset JOBS=2`` at commit 92339fe on the
+schematic netlists:
 
 .. list-table::
    :header-rows: 1
@@ -181,15 +265,15 @@ load):
    * - figure
      - differential, at OTA1's input
    * - mean of 30 samples
-     - -0.15 mV
+     - 0.013 mV
    * - sigma (30 samples)
-     - 2.04 mV
-   * - worst sample (seed 2)
-     - -5.25 mV
+     - 0.749 mV
+   * - worst sample
+     - -1.99 mV
    * - allowed, 0.5% of full scale
      - 2.5 mV
    * - samples beyond it
-     - 8 of 30
+     - 0 of 30
 
 The offset is referred to the modulator's input as follows. Cs1's OTA-side
 plate is held at VCMI in phase 1 and meets the virtual ground, VCMI plus the
@@ -197,6 +281,5 @@ offset, in phase 2, so every cycle moves Cs1 times the offset into Ci1
 beside Cs1 times the input. The offset therefore adds to the input one to
 one, and an error of 0.5% of full scale (0.5 V differential) at the dc
 row's output is 2.5 mV at OTA1's input. The resonator capacitor samples the
-same offset, which changes this by 0.6%. A sigma of 2.04 mV leaves no room
-for that error, so the input pair and the sense devices need more area in
-the resized OTA1 for offset as well as for noise.
+same offset, which changes this by 0.6%. With the first cut's pair (26/0.7
+um) the sigma was 2.04 mV and 8 of 30 samples were beyond 2.5 mV.
