@@ -106,7 +106,11 @@ calls):
 ## Design
 
 Leaf cells are xschem schematics in `xschem/`, one block a file: `bias`,
-`ota1`, `ota2`, `cmfb`, `sc1`, `sc2`, `comparator` and `clockgen`. The
+`ota1`, `ota2`, `cmfb`, `sc1`, `sc2`, `comparator` and `clockgen`. `ota1`
+and `cmfb` are drawn as circuits with wires; the others are still grids of
+devices joined by labels (listed in `signoff/pending`). xschem writes each
+netlist with its `.subckt` line. The bias cell also holds the replica of
+OTA1's output stage that gives VBCM. The
 levels above them are hand-written SPICE in `spice/` (`integ1`, `integ2`,
 `rinzo`), with estimated wire loads on the nets between leaves. The sizing of
 OTA1 from the error budget is in `doc/ota1_design.rst`, the review of the plan
@@ -126,9 +130,9 @@ each corner before it compares the self-test counts.
 | bench | holds | rows |
 |---|---|---|
 | startup | bias | bias_startup |
-| ota1_ac | ota1, bias | ota1_gain |
+| ota1_ac | ota1, bias; CMC by the CMFB's law | ota1_gain, ota1_gain_swing |
 | ota1_noise | the first integrator in phase 2, the second parked, bias; CMC by the CMFB's law | ota1_noise |
-| ota1_stb, ota2_stb | one integrator in phase 2, the other parked, bias, comparator | ota1_stability, ota1_cm_stability, ota2_stability, ota2_cm_stability |
+| ota1_stb, ota2_stb | one integrator in phase 2, the other parked, bias, comparator; CMC by the CMFB's law | ota1_stability, ota1_cm_stability, ota2_stability, ota2_cm_stability |
 | integ1_step | integ1, integ2, clockgen, bias | integ1_settling |
 | dc, sine | rinzo | function, function_mismatch, function_tt, cm_error |
 | wake | rinzo, two runs | wakeup, wakeup_stretch |
@@ -137,7 +141,12 @@ each corner before it compares the self-test counts.
 | selftest | OTA transfers, integrator steps and rinzo through both windows | selftest_zero, selftest_half |
 
 The planted fault `tests/faults/ota1_miller_bypass.patch` wires OTA1's Miller
-capacitors past their nulling resistors and must fail ota1_stability.
+capacitors past their nulling resistors and must fail ota1_stability (57.0
+degrees at fast_hot with the fault, by `signoff sim` on the patched netlist).
+
+The rows `cm_error`, `ota1_gain_swing`, `ota1_noise` and `pd_pins` are the
+project's own, in `signoff/rinzo.toml`; the others are the specification's,
+in the locked limits file.
 
 ## Run cost
 
