@@ -66,35 +66,38 @@ junction areas and estimated wire loads; no block is drawn yet, so no figure
 is extracted. Rows listed in `signoff/pending` are not met yet or not built.
 
 <!-- results begin -->
-From the sign-off run inside `.ci/run` on a fresh clone of commit c62154f, with an empty HOME, on 2026-12-23 (8 cores; SIGNOFF OPEN, every failure on the pending list; the whole of .ci/run took 29 min 16 s).
+From the sign-off run inside `.ci/run` on a fresh clone of commit ebb5d5a, with an empty HOME, on 2026-12-23 (8 cores; SIGNOFF OPEN, every failure on the pending list; the whole of .ci/run took 27 min 48 s and 10,770 CPU-s).
 
 | row | worst figure | limit | where | netlist | status |
 |---|---|---|---|---|---|
-| ota1_gain | 60.94 dB | at least 60 dB | fast_hot | schematic | met on the schematic |
-| integ1_settling | 22.594 ns | at most 40 ns | slow_cold | schematic | met on the schematic |
-| wakeup | 1.1245 us | at most 2 us | slow_cold | schematic | met on the schematic |
-| wakeup_stretch | 1.1245 us | at most 1 us | slow_cold | schematic | missed on the schematic (stretch) |
-| pd_current | 0.71396 uA | at most 2 uA | fast_hot | schematic | met on the schematic |
-| active_power | 0.64517 mW | at most 1.7 mW | tt | schematic | met on the schematic |
+| ota1_gain | 63.016 dB | at least 60 dB | fast_hot | schematic | met on the schematic |
+| integ1_settling | 29.074 ns | at most 40 ns | slow_cold | schematic | met on the schematic |
+| wakeup | 0.9245 us | at most 2 us | slow_cold | schematic | met on the schematic |
+| wakeup_stretch | 0.9245 us | at most 1 us | slow_cold | schematic | met on the schematic (stretch) |
+| pd_current | 0.77951 uA | at most 2 uA | fast_hot | schematic | met on the schematic |
+| active_power | 0.92424 mW | at most 1.7 mW | tt | schematic | met on the schematic |
 | selftest_zero | 0 counts | at most 2 counts | tt | schematic | met on the schematic |
-| selftest_half | 1 counts | at most 2 counts | fast_hot | schematic | met on the schematic |
+| selftest_half | 1 counts | at most 2 counts | slow_cold | schematic | met on the schematic |
 | sndr |  | at least 70 dB |  |  | pending, not measured |
 | sndr_stretch |  | at least 74 dB |  |  | not measured (stretch) |
 | model_agreement |  | at most 0.5 % |  |  | pending, not measured |
-| function | 0.0481 % | at most 0.5 % | tt vin=-0.5 | schematic | met on the schematic |
-| function_tt | 0.1769 % | at most 1 % | tt | schematic | met on the schematic |
-| function_mismatch | 0.8173 % | at most 1 % | tt vin=0.5 sample 2 | schematic | met on the schematic |
-| ota1_stability | 73.786 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
-| ota1_cm_stability | 101.34 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
-| ota2_stability | 75.508 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
-| ota2_cm_stability | 117.72 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
-| bias_startup | 187.22 ns | at most 500 ns | slow_cold | schematic | met on the schematic |
+| function | 0.1443 % | at most 0.5 % | slow_cold vin=-0.5 | schematic | met on the schematic |
+| function_tt | 0.1889 % | at most 1 % | tt | schematic | met on the schematic |
+| function_mismatch | 0.4327 % | at most 1 % | tt vin=0.5 sample 3 | schematic | met on the schematic |
+| ota1_stability | 65.517 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
+| ota1_cm_stability | 113.65 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
+| ota2_stability | 67.878 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
+| ota2_cm_stability | 114.2 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
+| bias_startup | 179.05 ns | at most 500 ns | slow_cold | schematic | met on the schematic |
 | selftest_bench |  | at most 0 count |  |  | pending, not measured |
 | selftest_reset |  | at most 0 count |  |  | pending, not measured |
 | selftest_route |  | at most 0 count |  |  | pending, not measured |
 | selftest_setup |  | at least 0 ns |  |  | pending, not measured |
 | selftest_hold |  | at least 0 ns |  |  | pending, not measured |
-| pd_pins | 0.74915 uA | at most 2 uA | fast_hot | schematic | met on the schematic |
+| pd_pins | 0.88854 uA | at most 2 uA | fast_hot | schematic | met on the schematic |
+| ota1_gain_swing | 57.706 dB | at least 50 dB | fast_hot | schematic | met on the schematic |
+| ota1_noise | 19.412 uV | at most 20 uV | fast_hot | schematic | met on the schematic |
+| cm_error | 15.44 mV | at most 30 mV | slow_cold vin=0.25 | schematic | met on the schematic |
 <!-- results end -->
 
 The decimated output of the sine bench at tt against its input, from the
@@ -151,29 +154,15 @@ in the locked limits file.
 ## Run cost
 
 <!-- cost begin -->
-One whole-modulator cycle costs 2.50 s of CPU at tt on this machine
-(`make cycle-cost` at commit c62154f: ngspice-45, one thread, the difference
-between a 60-cycle and a 20-cycle run of the dc deck at reltol 1e-3). An
-earlier 26-cycle run of the dc deck at reltol 1e-4 took 7.0 s a cycle,
-start-up included, and made the same 20 decisions as at 1e-3.
-
-A whole sign-off run simulates 4,716 whole-modulator clock cycles, of which
-803 are in power-down:
-
-| bench | runs | cycles each | cycles |
-|---|---|---|---|
-| dc (function at 3 corners and 2 inputs, function_mismatch with 5 samples) | 11 | 169 | 1,859 |
-| wake (two runs a corner, 201 cycles of each first run in power-down) | 6 | 254 | 1,524 |
-| selftest (power-up reset, zero-input window, reset, half-scale window) | 3 | 270 | 809 |
-| sine | 1 | 265 | 265 |
-| pd (all in power-down) | 1 | 200 | 200 |
-| power | 1 | 59 | 59 |
-
-This is over the 4,000 cycles that the run was planned for, and is listed in
-`signoff/pending`. On a fresh clone `.ci/run` took 29 minutes 16 seconds on
-8 cores, 29 minutes of it in the spec check, close to the 30 minutes planned
-for the whole of CI. The clock generator is 242 of the modulator's 526
-devices and is the first place to save.
+The whole of `.ci/run` on a fresh clone of commit ebb5d5a took 10,770 CPU-s
+(10,746 s user, 24 s system, measured by `/usr/bin/time` around it) and
+27 min 48 s on 8 cores; its sign-off run simulated the same 4,716
+whole-modulator cycles as before, now with the larger OTA1, OTA2 and the
+VBCM replica. That is above the 6,000 CPU-s allowed for a whole sign-off
+run, so the run cost stays in `signoff/pending`. A clock generator with 166
+devices in place of 242 and coincident phase edges cut a dc run to about
+0.6 of its cost on the earlier OTAs; it has not been run with the resized
+OTAs or in a whole sign-off run, and is not in this commit.
 <!-- cost end -->
 
 ## Commands
