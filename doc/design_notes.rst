@@ -187,8 +187,18 @@ VCMI out of range at slow_cold
    0.345 V and a lower source impedance.
 
 Supply sensitivity (open)
-   IB1 moves about 10% over 1.08 to 1.32 V at tt; longer mirrors did not
-   help. Cascoding the core is the likely fix.
+   IB1 moves from 8.88 to 10.82 uA over 1.08 to 1.32 V at tt (plus or minus
+   10%); longer mirrors did not help. The core devices run in weak inversion
+   (vn 0.275 V), where drain-induced barrier lowering sets the output
+   conductance, and about half of the change is in the core (the voltage
+   across R1 moves 10%) and half in the output mirror, whose drain follows
+   VDD. A trial with cascodes on M5 and M8, biased from two long diodes, and
+   with M11 and M13 turned into cascodes on the NMOS bias cut the change to
+   plus or minus 3.2%. It also lowered IB1 to 6.4 uA, because the mirrors
+   had been sized with the extra current that the high drain voltages gave,
+   and left the replica's feed (MIR) and the VCMI mirror uncascoded, so the
+   replica would no longer track OTA1 over the supply. It was not adopted in
+   this pass; the whole bias cell has to be rebalanced with it.
 
 Switches
 --------
