@@ -1,11 +1,12 @@
 """Writes the README's table of results from the spec table of one sign-off run.
 
-Usage: python3 scripts/results_table.py RUN_FOLDER "run description"
+Usage: python3 scripts/results_table.py RUN_FOLDER [RUN_FOLDER ...] "run description"
 
-RUN_FOLDER is the folder that `signoff run` leaves (build/signoff/rinzo). The
-table and its caption replace what stands between the results markers of
-README.md. Rows are named as in the limits, and a row listed in
-signoff/pending is marked so.
+Each RUN_FOLDER is a folder that `signoff run` leaves (build/signoff/rinzo,
+build/signoff/integ1), named after its configuration. The table and its
+caption replace what stands between the results markers of README.md. Rows
+are named as in the limits, rows of a configuration other than rinzo carry
+its name, and a row listed in signoff/pending is marked so.
 """
 
 import csv
@@ -18,10 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
-def rows():
-    limits = tomllib.loads((ROOT / "signoff/rinzo.limits.toml").read_text())
-    config = tomllib.loads((ROOT / "signoff/rinzo.toml").read_text())
-    return limits["spec"] + config.get("spec", [])
+def rows(name):
+    config = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    return limits.get("spec", []) + config.get("spec", [])
 
 
 def pending_keys():
@@ -53,20 +54,29 @@ def netlists(folder):
     return kinds
 
 
-def table(folder, run):
-    found = spec_table(folder)
-    kinds = netlists(folder)
+def table(folders, run):
     pending = pending_keys()
     lines = [f"From {run}.", "",
              "| row | worst figure | limit | where | netlist | status |",
              "|---|---|---|---|---|---|"]
-    for row in rows():
+    for folder in folders:
+        lines += table_rows(folder, pending)
+    return "\n".join(lines)
+
+
+def table_rows(folder, pending):
+    config = folder.name
+    found = spec_table(folder)
+    kinds = netlists(folder)
+    lines = []
+    for row in rows(config):
         entry = found.get(row["about"])
         limit = ("at least " + str(row["min"]) if "min" in row else "at most " + str(row["max"])) + " " + row.get("unit", "")
-        listed = f"rinzo:spec:{row['name']}" in pending
+        listed = f"{config}:spec:{row['name']}" in pending
+        name = row["name"] if config == "rinzo" else f"{row['name']} ({config})"
         if entry is None:
             status = "pending, no figure" if listed else "no figure"
-            lines.append(f"| {row['name']} | | {limit.strip()} | | | {status} |")
+            lines.append(f"| {name} | | {limit.strip()} | | | {status} |")
             continue
         status = entry["status"]
         if row.get("stretch") and "stretch" not in status:
@@ -75,21 +85,21 @@ def table(folder, run):
             status = "pending, " + status
         netlist = ", ".join(sorted(kinds.get(row["name"], [])))
         worst = f"{entry['worst']} {entry['unit']}" if entry["worst"] else ""
-        lines.append(f"| {row['name']} | {worst} | {limit.strip()} | {entry['where']} | {netlist} | {status} |")
-    return "\n".join(lines)
+        lines.append(f"| {name} | {worst} | {limit.strip()} | {entry['where']} | {netlist} | {status} |")
+    return lines
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 3:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    folder = Path(argv[1])
+    folders = [Path(arg) for arg in argv[1:-1]]
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         print("README.md has no results markers", file=sys.stderr)
         return 1
-    block = f"{BEGIN}\n{table(folder, argv[2])}\n{END}"
+    block = f"{BEGIN}\n{table(folders, argv[-1])}\n{END}"
     readme.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S))
     return 0
 
