@@ -25,18 +25,14 @@ HEADER = f""".lib {MODELS}/models/cornerMOSlv.lib mos_tt
 def cells():
     text = []
     for cell in ["bias", "ota1", "ota2", "cmfb", "sc1", "sc2", "comparator", "clockgen"]:
-        netlist = (ROOT / "build/xschem" / f"{cell}.spice").read_text()
-        netlist = re.sub(r"^\*\*\.subckt", ".subckt", netlist, flags=re.M)
-        netlist = re.sub(r"^\*\*\.ends", ".ends", netlist, flags=re.M)
-        netlist = re.sub(r"^\*\+", "+", netlist, flags=re.M)
-        text.append(re.sub(r"^\.end\s*$", "", netlist, flags=re.M))
+        text.append((ROOT / "build/xschem" / f"{cell}.spice").read_text())
     return "\n".join(text)
 
 
 def cpu_seconds(folder, cycles):
     deck = (ROOT / "benches/dc.sp").read_text()
-    deck = deck.replace("tran 1n 16.9u uic", f"tran 1n {0.8 + cycles * 0.1:.1f}u uic\nrusage time")
-    deck = deck.replace("wrdata dc.txt v(dout) vind vrefd", "")
+    deck = re.sub(r"^tran (\S+) \S+ uic$", rf"tran \1 {0.8 + cycles * 0.1:.1f}u uic\nrusage time", deck, flags=re.M)
+    deck = re.sub(r"^wrdata .*$", "", deck, flags=re.M)
     deck = deck.replace(".include spice/", f".include {ROOT}/spice/").replace(".include benches/", f".include {ROOT}/benches/")
     lines = deck.splitlines()
     text = "\n".join([lines[0], HEADER, cells()] + lines[1:]) + "\n"
