@@ -3,7 +3,7 @@ CELLS := bias ota1 ota2 cmfb sc1 sc2 comparator clockgen
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff pytest demo switch-sweep cycle-cost crossings offset clean
+.PHONY: all netlists test signoff pytest demo switch-sweep cycle-cost clock-timing clockgen-sheet crossings offset clean
 
 all: netlists
 
@@ -42,6 +42,14 @@ clean:
 
 cycle-cost: netlists
 	python3 scripts/cycle_cost.py
+
+# outside CI: phase edges of the clock generator in the running modulator at the three corners
+clock-timing: netlists
+	JOBS=$(JOBS) python3 scripts/clock_timing.py
+
+# the clock generator's sheet is generated from its gate list
+clockgen-sheet:
+	python3 scripts/clockgen_sheet.py
 
 # outside CI: shortest benches at the crossings of the ranges, at most JOBS simulations at once
 JOBS ?= 2
