@@ -15,7 +15,7 @@ vth th0 0 0
 
 .control
 save v(dout) v(inp) v(inn) v(refp) v(refn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(ncm)
-tran 1n 16.9u uic
+tran 5n 16.9u uic
 let vind = v(inp)-v(inn)
 let vrefd = v(refp)-v(refn)
 set wr_singlescale

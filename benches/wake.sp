@@ -19,12 +19,12 @@ vth th0 0 0
 set wr_singlescale
 set wr_vecnames
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(dout)
-tran 1n 25.4u uic
+tran 5n 25.4u uic
 wrdata wake_pd.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(dout)
 alterparam pdon=0
 reset
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(dout)
-tran 1n 25.4u uic
+tran 5n 25.4u uic
 wrdata wake_ref.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(dout)
 .endc
 .end
