@@ -87,7 +87,8 @@ def gates():
         inv("d2", "d2b", 5.0, 2.5, "fans out to the phase-2 output gates"),
 
         nor("P1", ["clkb", "d1b"], 12.0, 4.0, "switch gates at the op-amp inputs and CMFB"),
-        nand("P1B", ["CLK", "d1"], 8.0, 6.0, "CMFB pmos gates"),
+        inv("clki", "clkb", 2.0, 1.0, "delays the P1B rise past the P1 fall, as P2B follows P2"),
+        nand("P1B", ["clki", "d1"], 8.0, 6.0, "CMFB pmos gates"),
         nor("P2", ["CLK", "d2b"], 12.0, 4.0, "switch gates at the op-amp inputs and CMFB"),
         nand("P2B", ["clkb", "d2"], 8.0, 6.0, "CMFB pmos gates"),
 
