@@ -2,12 +2,28 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota1 ota2 cmfb sc1 sc2 comparator clockgen
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst %,build/gds/%.gds,ota1 cmfb)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all netlists test signoff pytest demo switch-sweep cycle-cost crossings offset clean
+.PHONY: all netlists layout layout-check test signoff pytest demo switch-sweep cycle-cost crossings offset clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# the kit's PCells are registered by the KLayout application, not by the bare python module
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	klayout -zz -r $<
+	@test -s $@
+
+# drawn checks of the leaf layouts alone; the benches take them extracted through signoff/rinzo.toml
+layout-check: netlists layout
+	signoff run layout/check.toml --only drc,lvs,pex
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and when many start in one second
 build/xschem/%.spice: xschem/%.sch
@@ -15,13 +31,14 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@
 
-test: netlists
+test: netlists layout
+	$(MAKE) layout-check
 	$(MAKE) signoff
 	$(MAKE) pytest
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -30,7 +47,7 @@ signoff: netlists
 pytest:
 	python3 -m pytest -q
 
-demo: netlists
+demo: netlists layout
 	signoff sim signoff/rinzo.toml sine --corner tt
 	python3 scripts/plot_sine.py build/signoff/rinzo.sim.sine/spec/sine/tt/sine.txt build/demo/sine.png
 
@@ -40,14 +57,14 @@ switch-sweep:
 clean:
 	rm -rf build
 
-cycle-cost: netlists
+cycle-cost: netlists layout
 	python3 scripts/cycle_cost.py
 
 # outside CI: shortest benches at the crossings of the ranges, at most JOBS simulations at once
 JOBS ?= 2
-crossings: netlists
+crossings: netlists layout
 	JOBS=$(JOBS) python3 scripts/crossings.py
 
 # outside CI: 30 mismatch samples of OTA1's offset at tt
-offset: netlists
+offset: netlists layout
 	JOBS=$(JOBS) python3 scripts/offset.py

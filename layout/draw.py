@@ -91,7 +91,7 @@ def cut_array(cell, cut, x, y, columns=1, rows=1):
 
 def via(cell, x, y, lower, upper, columns=1, rows=1, stretch="x"):
     """Via stack from metal lower up to metal upper, centred on x, y, with a pad on every metal.
-    A pad under the minimum area is lengthened along stretch."""
+    A pad under the minimum area is lengthened along stretch, or along x on Metal1, where pads sit on gate straps."""
     first, last = METALS.index(lower), METALS.index(upper)
     for index in range(first, last):
         cut = CUTS[index]
@@ -101,7 +101,7 @@ def via(cell, x, y, lower, upper, columns=1, rows=1, stretch="x"):
             half_x = max(width / 2 + enclosure, MIN_WIDTH[metal] / 2)
             half_y = max(height / 2 + enclosure, MIN_WIDTH[metal] / 2)
             if 4 * half_x * half_y < MIN_AREA[metal]:
-                if stretch == "x":
+                if stretch == "x" or metal == "Metal1":
                     half_x = MIN_AREA[metal] / (4 * half_y) + 0.005
                 else:
                     half_y = MIN_AREA[metal] / (4 * half_x) + 0.005
@@ -169,8 +169,9 @@ class Mos:
         else:
             y1 = self.bottom - GATE_EXTENSION
             y0 = y1 - 0.3
-        x0 = min(start for start, _ in self.gates)
-        x1 = max(end for _, end in self.gates)
+        centres = [(start + end) / 2 for start, end in self.gates]
+        x0 = min(min(start for start, _ in self.gates), min(centres) - 0.15)
+        x1 = max(max(end for _, end in self.gates), max(centres) + 0.15)
         box(self.cell, "GatPoly", x0, y0, x1, y1)
         middle = (y0 + y1) / 2
         for start, end in self.gates:
@@ -181,14 +182,19 @@ class Mos:
         box(self.cell, "Metal1", min(left - 0.05, x0), middle - 0.08, max(right + 0.05, x1), middle + 0.08)
         return middle
 
-    def rail(self, strips, y, metal="Metal2", extend=(0.0, 0.0), width=0.3, stretch="y"):
-        """Via1 on each strip at height y and a rail along them; extend lengthens it left and right.
-        Returns the rail's ends."""
+    def contacts(self, strips, y, metal="Metal2", stretch="y"):
+        """Via1, and vias up to metal, on each strip at height y."""
         for x in strips:
             box(self.cell, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
             cut_array(self.cell, "Via1", x, y)
+            box(self.cell, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
             if metal != "Metal2":
                 via(self.cell, x, y, "Metal2", metal, stretch=stretch)
+
+    def rail(self, strips, y, metal="Metal2", extend=(0.0, 0.0), width=0.3, stretch="y"):
+        """Contacts on each strip at height y and a rail along them; extend lengthens it left and right.
+        Returns the rail's ends."""
+        self.contacts(strips, y, metal, stretch)
         x0 = min(strips) - 0.15 - extend[0]
         x1 = max(strips) + 0.15 + extend[1]
         shortfall = MIN_AREA[metal] / width - (x1 - x0)
