@@ -68,3 +68,19 @@ crossings: netlists layout
 # outside CI: 30 mismatch samples of OTA1's offset at tt
 offset: netlists layout
 	JOBS=$(JOBS) python3 scripts/offset.py
+
+# sc1 follows its schematic netlist; integ1 is composed of the three leaf layouts
+layout: build/gds/sc1.gds build/gds/integ1.gds build/lvs/integ1.spice
+
+build/gds/sc1.gds: build/xschem/sc1.spice
+
+build/gds/integ1.gds: build/gds/ota1.gds build/gds/cmfb.gds build/gds/sc1.gds build/lvs/integ1.spice
+
+# integ1's LVS netlist: the leaf schematics and integ1 without its wire-load capacitors
+build/lvs/integ1.spice: spice/integ1.spice build/xschem/ota1.spice build/xschem/cmfb.spice build/xschem/sc1.spice
+	@mkdir -p $(dir $@)
+	cat build/xschem/ota1.spice build/xschem/cmfb.spice build/xschem/sc1.spice > $@
+	sed '/^cw/d' spice/integ1.spice >> $@
+
+doc/integ1.png: layout/plot.py build/gds/integ1.gds
+	klayout -zz -r layout/plot.py

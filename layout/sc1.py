@@ -19,6 +19,8 @@ DEVICE_GAP = 1.4
 REGION_GAP = 2.4
 STUB_OUT = 0.4
 STUB_WIDTH = 0.26
+# the gate's via stack stands above its strap, clear of the strip contacts on short fingers
+GATE_RISE = 0.3
 
 # channel of Metal3 tracks, bottom first
 CHANNEL_Y = ROW_Y + 4.0 + 1.2
@@ -174,7 +176,9 @@ class Sc1:
         middle = mos.gates[len(mos.gates) // 2]
         self.connect(nets["s"], source_x, source_y, "Metal2")
         self.connect(nets["d"], drain_x, drain_y, "Metal2")
-        self.connect(nets["g"], (middle[0] + middle[1]) / 2, gate_y, "Metal1", stretch="x")
+        gate_x = (middle[0] + middle[1]) / 2
+        draw.box(self.cell, "Metal1", gate_x - 0.16, gate_y - 0.08, gate_x + 0.16, gate_y + GATE_RISE)
+        self.connect(nets["g"], gate_x, gate_y + GATE_RISE, "Metal1", stretch="x")
         self.placed.append(name)
         return mos
 
