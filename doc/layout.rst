@@ -1,16 +1,18 @@
 Leaf layouts
 ============
 
-OTA1 and the CMFB are drawn by short KLayout scripts, layout/ota1.py and
-layout/cmfb.py, with IHP's own PCells for every device and explicit wires.
-Both use the small module layout/draw.py, which places PCells, draws metal,
+OTA1, the CMFB and the first integrator's switched-capacitor network sc1
+are drawn by short KLayout scripts, layout/ota1.py, layout/cmfb.py and
+layout/sc1.py, with IHP's own PCells for every device and explicit wires.
+All use the small module layout/draw.py, which places PCells, draws metal,
 via stacks, wires, port labels and body ties, and gives each MOS a poly gate
 bar with its contacts and Metal2 rails over its strips. ``make layout``
-writes build/gds/ota1.gds and build/gds/cmfb.gds, and no GDS is committed.
+writes build/gds/ota1.gds, cmfb.gds, sc1.gds and the composition
+integ1.gds; no GDS is committed.
 Every port is labelled on the text datatype of its metal in the top cell.
 VSS is the substrate, tied by ptap1 strips; every well is tied by ntap1.
 
-Once the GDS exists, signoff/rinzo.toml gives both cells their layout, so
+Once the GDS exists, signoff/rinzo.toml gives the three cells their layout, so
 every bench simulates them as Magic extracts them, with capacitance only.
 
 OTA1
@@ -72,8 +74,115 @@ bottom plates of CSA and CSB, both CMC, abut on the axis. Top plates are
 reached through TopVia1 on Metal5 islands below the capacitors. PKB drives
 nothing in the schematic and is labelled on a Metal2 piece of its own.
 
+sc1
+---
+
+The cell is one row of switches under a channel of Metal3 tracks, with the
+capacitor array above the channel. The switches of the P half run left to
+right from the left edge and those of the N half are their mirror image from
+the right edge, with the reset switches XMRON and XMROP on the axis; each
+net of a differential pair has a track of its own, in the order of the list
+TRACKS in the script. The small resonator capacitors (XCGP, XCGN) sit in the
+device row, one in each half, with their top plates leaving by TopMetal1 on
+the outer side, away from the channel.
+
+The sampling capacitors Cs1 (two units a side) and the integrating
+capacitors Ci1 (four units a side), all 0.25 pF, form a common-centroid
+array of six by two units in a ring of dummy units:
+
+.. list-table::
+   :header-rows: 0
+
+   * - CI1P
+     - CI1N
+     - CU2N
+     - CU2P
+     - CI2P
+     - CI2N
+   * - CI3N
+     - CI3P
+     - CU1P
+     - CU1N
+     - CI4N
+     - CI4P
+
+The centroid of each of the four groups (Ci1 P, Ci1 N, Cs1 P, Cs1 N) lies at
+the centre of the array. Each column gap carries the bottom-plate and
+top-plate lanes of the units beside it; the lanes gather on buses above the
+channel, with the virtual grounds VGP and VGN at the ends of the bus row and
+a free slot beside each, since their coupling loads the OTA's input.
+
+integ1
+------
+
+layout/integ1.py places sc1 at the origin, OTA1 to its left and the CMFB
+above OTA1, and joins every net that two leaves share on a vertical
+TopMetal1 spine between sc1 and OTA1 (VGP, VGN, OUTP, OUTN, CMC, VCM, P1,
+P2, PK, VDD, VSS). sc1's tracks run on in their own metal to the spines;
+OTA1's ports climb to Metal5 and cross to them; the CMFB's ports, 0.6 um
+apart, drop on Metal4 to lanes of their own under the cell first. Each
+access point lies on the port's own labelled metal, which the script checks
+before it places a via. The leaves' own labels are removed in the
+composition, so only integ1's ports are named. The LVS netlist of integ1 is
+the three leaf netlists and spice/integ1.spice without its wire-load lines
+(build/lvs/integ1.spice, written by ``make layout``).
+
+.. image:: integ1.png
+   :alt: the drawn first integrator: OTA1 and the CMFB at the left, the spines, and sc1 with its capacitor array at the right
+
+The PNG is written from the GDS by layout/plot.py (``make doc/integ1.png``).
+
+signoff/integ1.toml checks the composition: the kit's DRC, LVS, the
+extraction, and the specification's integ1_settling row, which
+benches/integ1_drawn.sp measures on the extracted integ1 with the second
+integrator, the bias and the clock generator from their schematics. The
+planted fault tests/faults/sc1_unit_wrong_half.patch joins the bottom plate
+of one Cs1 unit of the P half to the N half's lane; LVS of integ1 must fail
+with it, and the sign-off's faults check applies it to a copy.
+
+Wire loads of the composition
+-----------------------------
+
+spice/integ1.spice carries the composition's own wiring as grounded loads on
+the nets between leaves. scripts/wire_loads.py prints them from the
+extraction of integ1 less the extraction of the leaves alone; the values in
+spice/integ1.spice come from its output after ``make layout-check`` and
+``signoff run signoff/integ1.toml`` on commit 7500a7e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - integ1 extracted (fF)
+     - leaves alone (fF)
+     - composition wiring (fF)
+   * - VGP
+     - 152.3
+     - 135.6
+     - 16.7
+   * - VGN
+     - 159.4
+     - 140.8
+     - 18.5
+   * - OUTP
+     - 161.6
+     - 130.4
+     - 31.3
+   * - OUTN
+     - 173.3
+     - 146.2
+     - 27.1
+   * - CMC
+     - 53.7
+     - 28.7
+     - 25.0
+
 Sizes and checks
 ----------------
+
+Sizes from the GDS; area and wiring capacitance are the figures of
+``make layout-check`` (the leaves) and ``signoff run signoff/integ1.toml``
+(integ1) on commit 7500a7e.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +202,16 @@ Sizes and checks
      - 26.64
      - 1035
      - 73
+   * - sc1
+     - 325.56
+     - 112.97
+     - 36779
+     - 1489
+   * - integ1
+     - 443.72
+     - 151.59
+     - 67264
+     - 2066
 
 ``make layout-check`` runs ``signoff run layout/check.toml --only
 drc,lvs,pex``: the kit's KLayout rules with no error, Magic and netgen
