@@ -3,7 +3,7 @@
 Sign-off runs this command once for each corner. The model's parameters are
 fitted here, at the same corner, from runs that are not the self-test run:
 the DC transfer of each OTA, the step response of both integrators and the
-capacitor sizes of the netlist. The modulator is then run through the
+capacitor sizes of the schematics. The modulator is then run through the
 zero-input and half-scale windows, with RST, TZ and TH driven from the deck.
 """
 
@@ -173,6 +173,9 @@ def simulate(folder, name, body, reltol):
         raise ValueError(f"{name} simulation failed; see {name}.log")
 
 
+SCHEMATICS = ROOT / "build/xschem"
+
+
 def capacitance(width, length):
     return width * length * 1.5e-3 + 2 * (width + length) * 40e-12
 
@@ -245,7 +248,6 @@ def phase2_length(time, p2d, vdd):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    netlist = environment("SIGNOFF_NETLIST")
     pdk = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        + "".join(f"osdi {pdk / name}\n" for name in OSDI))
@@ -256,11 +258,14 @@ def main():
         simulate(folder, "step", STEP.replace("{clock}", stretched_clock()), "1e-4")
         sequence.result()
 
-    # coefficients from the drawn capacitors
-    ci1 = capacitors(netlist, "sc1", "CI")
-    a1 = capacitors(netlist, "sc1", "CU") / ci1
-    g = capacitors(netlist, "sc1", "CG") / ci1
-    a2 = capacitors(netlist, "sc2", "CS") / capacitors(netlist, "sc2", "CI")
+    # coefficients from the capacitors of the schematics: an extracted sc1 names its devices by
+    # place, not by role, and LVS holds each drawn capacitor to its schematic size within 1%
+    sc1 = SCHEMATICS / "sc1.spice"
+    sc2 = SCHEMATICS / "sc2.spice"
+    ci1 = capacitors(sc1, "sc1", "CI")
+    a1 = capacitors(sc1, "sc1", "CU") / ci1
+    g = capacitors(sc1, "sc1", "CG") / ci1
+    a2 = capacitors(sc2, "sc2", "CS") / capacitors(sc2, "sc2", "CI")
 
     transfer = records.read_wrdata(folder / "transfer.txt", ["out1", "out2"])
     first_dc = gain_fit(transfer["time"], transfer["out1"], 0.7)

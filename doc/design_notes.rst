@@ -238,3 +238,48 @@ Power-down current of the clock generator
    Gating the clock with NOR(clkb, PK) kept an internal inverter toggling in
    power-down (0.77 uA at fast_hot). A NAND at the CLK pin brought it to
    0.69 uA, most of which is the leakage of the wide output drivers.
+
+Clock generator P1B after P1
+   In the clock generator of 197 devices the complement P1B first came from
+   the same inverter stage as P1, so it rose a little before P1 fell, and
+   both integrators' output common mode moved by about -20 mV in the dc
+   bench. P1B is now taken from a buffered copy of the clock, so it rises
+   after P1 falls (``make clock-timing`` prints the edges).
+
+Layout
+------
+
+integ1's VSS reached beside OTA1's rail
+   The composition placed its via stack at a point inside the outline of
+   OTA1's merged VSS Metal1, where the polygon has a notch and no metal, so
+   OTA1's VSS reached integ1's only through the substrate taps and the
+   sign-off's LVS refused it ("reaches the rest of its net only through the
+   well or substrate"). layout/integ1.py now checks that each landing lies
+   on the port's own metal, and OTA1's VSS is reached on its rail.
+
+Two TopVia1 cuts of VSS too close
+   With OTA1's VSS landing moved down the rail, its TopVia1 on the VSS spine
+   stood 0.77 um centre to centre from sc1's, so the 0.42 um cuts were
+   0.35 um apart against the 0.42 um of TV1.b (and their Metal5 pads too
+   close, M5.b). The landing now sits near the rail's lower edge, 1.02 um
+   centre to centre from sc1's.
+
+Floating dummy capacitors
+   sc1's ring of dummy units had each unit's plates shorted to each other
+   but to nothing else. LVS drops shorted dummies, so the drawn checks
+   passed, but the extracted sc1 held twenty nodes reached only through
+   capacitors, and the operating point of ota1_stb and ota2_stb failed on a
+   singular matrix (``check node xsc.net_...``) when the modulator
+   configuration first simulated sc1 extracted. The dummies now join a
+   TopMetal1 ring around the array, tied to VSS.
+
+Power-down current of the 197-device clock generator
+   The cheaper clock generator drove clkb, the delay inverter and P2's gate
+   from CLK directly, so in power-down clkb, clki, the delay capacitor and
+   their loads kept toggling: pd_current read 2.008 uA at fast_hot against
+   2 uA (1.93 uA with every leaf from its schematic). The clock is again
+   gated at the pin by PKB (a NAND and an inverter, clkg), and only the two
+   synchroniser flops see CLK, through a light complement of their own.
+   The gate adds two stages in front of every phase edge alike, so the
+   order of the edges is kept. pd_current reads 0.570 uA at fast_hot
+   (`signoff sim` of the pd bench with every leaf from its schematic).

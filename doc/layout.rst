@@ -107,7 +107,11 @@ array of six by two units in a ring of dummy units:
      - CI4P
 
 The centroid of each of the four groups (Ci1 P, Ci1 N, Cs1 P, Cs1 N) lies at
-the centre of the array. Each column gap carries the bottom-plate and
+the centre of the array. Each dummy has its plates shorted, and every dummy joins a
+TopMetal1 ring just outside the array, which drops to the VSS rail right of
+the array: dummies left floating gave the extracted netlist nodes that only
+capacitors reach, and the operating point of the stability benches failed
+on them. Each column gap carries the bottom-plate and
 top-plate lanes of the units beside it; the lanes gather on buses above the
 channel, with the virtual grounds VGP and VGN at the ends of the bus row and
 a free slot beside each, since their coupling loads the OTA's input.
@@ -147,7 +151,8 @@ spice/integ1.spice carries the composition's own wiring as grounded loads on
 the nets between leaves. scripts/wire_loads.py prints them from the
 extraction of integ1 less the extraction of the leaves alone; the values in
 spice/integ1.spice come from its output after ``make layout-check`` and
-``signoff run signoff/integ1.toml`` on commit 7500a7e:
+``signoff run signoff/integ1.toml --only drc,lvs,pex`` with the dummy ring
+of sc1 (the commit that brought the ring):
 
 .. list-table::
    :header-rows: 1
@@ -157,20 +162,20 @@ spice/integ1.spice come from its output after ``make layout-check`` and
      - leaves alone (fF)
      - composition wiring (fF)
    * - VGP
-     - 152.3
-     - 135.6
+     - 153.5
+     - 136.8
      - 16.7
    * - VGN
-     - 159.4
-     - 140.8
+     - 159.9
+     - 141.4
      - 18.5
    * - OUTP
-     - 161.6
-     - 130.4
+     - 162.2
+     - 131.0
      - 31.3
    * - OUTN
-     - 173.3
-     - 146.2
+     - 174.2
+     - 147.1
      - 27.1
    * - CMC
      - 53.7

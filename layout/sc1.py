@@ -52,6 +52,12 @@ CORE = [
     ["XCI1P", "XCI1N", "XCU2N", "XCU2P", "XCI2P", "XCI2N"],
     ["XCI3N", "XCI3P", "XCU1P", "XCU1N", "XCI4N", "XCI4P"],
 ]
+# the dummies' shorted plates join a TopMetal1 ring just outside the array, which drops to the VSS
+# rail right of the array: a floating dummy leaves a node that only capacitors reach
+RING_OFFSET = 2.6  # inner edge 1.78 um from the MIM, 1.65 um from the PCell's own TopMetal1 (TM1.b: 1.64)
+RING_WIDTH = 1.64
+RING_DROP_SHIFT = 4.0
+ARRAY_COLUMNS, ARRAY_ROWS = 8, 4
 # verticals in a column gap, measured from the left plate's edge
 BOTTOM_PLATE_LANE = (0.85, 1.75)
 TOP_PLATE_LANE = (3.45, 2.5)
@@ -262,7 +268,7 @@ class Sc1:
     # capacitor array
 
     def array(self):
-        columns, rows = 8, 4
+        columns, rows = ARRAY_COLUMNS, ARRAY_ROWS
         self.array_x = self.axis - (columns * COLUMN_PITCH - COLUMN_GAP) / 2 + PLATE_MARGIN
         self.array_y = self.bus_y(COLLECT[-1]) + ARRAY_GAP + PLATE_MARGIN
         for column in range(columns):
@@ -283,14 +289,29 @@ class Sc1:
             edge = y + UNIT if sign > 0 else y
             via_x, via_y = x + middle, edge + sign * (PLATE_MARGIN + 0.4)
             draw.box(self.cell, "Metal5", via_x - 1.0, edge, via_x + 1.0, edge + sign * (PLATE_MARGIN + 1.0))
-            draw.box(self.cell, "TopMetal1", via_x - 0.82, edge - sign * 0.5, via_x + 0.82, via_y + sign * 0.63)
+            draw.box(self.cell, "TopMetal1", via_x - 0.82, edge - sign * 0.5, via_x + 0.82, edge + sign * RING_OFFSET)
         else:
             sign = 1 if column == columns - 1 else -1
             edge = x + UNIT if sign > 0 else x
             via_x, via_y = edge + sign * (PLATE_MARGIN + 0.4), y + middle
             draw.box(self.cell, "Metal5", edge, via_y - 1.0, edge + sign * (PLATE_MARGIN + 1.0), via_y + 1.0)
-            draw.box(self.cell, "TopMetal1", edge - sign * 0.5, via_y - 0.82, via_x + sign * 0.63, via_y + 0.82)
+            draw.box(self.cell, "TopMetal1", edge - sign * 0.5, via_y - 0.82, edge + sign * RING_OFFSET, via_y + 0.82)
         draw.box(self.cell, "TopVia1", via_x - 0.21, via_y - 0.21, via_x + 0.21, via_y + 0.21)
+
+    def dummy_ring(self):
+        """TopMetal1 ring through every dummy's via, and its drop to the VSS rail."""
+        left = self.array_x - RING_OFFSET
+        right = self.array_x + (ARRAY_COLUMNS - 1) * COLUMN_PITCH + UNIT + RING_OFFSET
+        bottom = self.array_y - RING_OFFSET
+        top = self.array_y + (ARRAY_ROWS - 1) * ROW_PITCH + UNIT + RING_OFFSET
+        ring = [(left, bottom), (right, bottom), (right, top), (left, top), (left, bottom)]
+        draw.wire(self.cell, "TopMetal1", ring, RING_WIDTH)
+        # the drop passes right of the N half's resonator capacitor and its TopMetal1
+        drop = right + RING_DROP_SHIFT
+        draw.wire(self.cell, "TopMetal1", [(right, bottom), (drop, bottom), (drop, VSS_RAIL_Y)], RING_WIDTH)
+        draw.via(self.cell, drop, VSS_RAIL_Y, "Metal2", "Metal5")
+        draw.box(self.cell, "Metal5", drop - 0.31, VSS_RAIL_Y - 0.31, drop + 0.31, VSS_RAIL_Y + 0.31)
+        draw.box(self.cell, "TopVia1", drop - 0.21, VSS_RAIL_Y - 0.21, drop + 0.21, VSS_RAIL_Y + 0.21)
 
     def unit(self, name, x, y, column):
         """Core unit: in the left half the top plate leaves to the left gap and the bottom plate
@@ -384,6 +405,7 @@ def main():
     sc1 = Sc1()
     sc1.switches()
     sc1.array()
+    sc1.dummy_ring()
     missing = sorted(set(sc1.devices) - set(sc1.placed))
     doubled = sorted(name for name in set(sc1.placed) if sc1.placed.count(name) > 1)
     if missing or doubled:

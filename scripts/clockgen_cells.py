@@ -55,24 +55,31 @@ def flop(prefix, data, out, note):
     """falling-edge master-slave flip-flop: master open while CLK is high"""
     master, master_x, slave = f"{prefix}_m", f"{prefix}_x", f"{prefix}_s"
     return [
-        tg(data, master, "CLK", "clkb", 0.3, note),
+        tg(data, master, "CLK", "sclkb", 0.3, note),
         inv(master_x, master, 0.3, 0.15, "master"),
         inv(master, master_x, 0.15, 0.15, "weak keeper, loses to the gate", 1.0, 1.0),
-        tg(master_x, slave, "clkb", "CLK", 0.3, "slave gate"),
+        tg(master_x, slave, "sclkb", "CLK", 0.3, "slave gate"),
         inv(out, slave, 0.6, 0.3, "slave"),
         inv(slave, out, 0.15, 0.15, "weak keeper, loses to the gate", 1.0, 1.0),
     ]
 
 
 def gates():
-    design = [inv("clkb", "CLK", 4.0, 2.0, "drives the early-phase gates and the synchroniser")]
+    # only the synchroniser sees CLK itself; every other gate takes the clock gated at the pin,
+    # so nothing but the synchroniser toggles in power-down
+    design = [inv("sclkb", "CLK", 0.6, 0.3, "synchroniser clock complement, light load")]
+    design += [
+        nand("clkgb", ["CLK", "PKB"], 3.0, 3.0, "clock gate at the pin, held high in power-down"),
+        inv("clkg", "clkgb", 6.0, 3.0, "gated clock, drives what CLK drove: the P2 gate, the delay and clkb"),
+        inv("clkb", "clkg", 4.0, 2.0, "drives the early-phase gates"),
+    ]
     design += flop("sa", "PD", "sync", "PD sampled while CLK is high")
     design += flop("sb", "sync", "park", "second stage, park changes at a CLK fall")
     design += [
         inv("PKB", "park", 4.5, 2.0, "drives every park switch gate"),
         inv("PK", "PKB", 4.5, 2.0, "drives every park switch gate"),
 
-        inv("cdb", "CLK", 0.35, 0.15, "weak, so cdb ramps slowly and sets the delayed-phase lag"),
+        inv("cdb", "clkg", 0.35, 0.15, "weak, so cdb ramps slowly and sets the delayed-phase lag"),
         cap("cdb", 3.8, "delay capacitor"),
         inv("cd", "cdb", 0.6, 0.3, "restores the delayed clock"),
 
@@ -89,7 +96,7 @@ def gates():
         nor("P1", ["clkb", "d1b"], 12.0, 4.0, "switch gates at the op-amp inputs and CMFB"),
         inv("clki", "clkb", 2.0, 1.0, "delays the P1B rise past the P1 fall, as P2B follows P2"),
         nand("P1B", ["clki", "d1"], 8.0, 6.0, "CMFB pmos gates"),
-        nor("P2", ["CLK", "d2b"], 12.0, 4.0, "switch gates at the op-amp inputs and CMFB"),
+        nor("P2", ["clkg", "d2b"], 12.0, 4.0, "switch gates at the op-amp inputs and CMFB"),
         nand("P2B", ["clkb", "d2"], 8.0, 6.0, "CMFB pmos gates"),
 
         inv("rstb", "RST", 0.6, 0.3, "reset complement for the latches"),

@@ -10,10 +10,11 @@ xsc VDD VSS INP INN VREFP VREFN VCM VCMI VGP VGN OUTP OUTN X2P X2N
 + P1 P1D P1DB P1DI P1DIB P1DM P1DMB P1DZ P1DZB P1DH P1DHB
 + P2 P2D P2DB P2DP P2DPB P2DN P2DNB R RB PK sc1
 
-* estimated wire loads
-cwvgp VGP VSS 5f
-cwvgn VGN VSS 5f
-cwop OUTP VSS 20f
-cwon OUTN VSS 20f
-cwcmc CMC VSS 5f
+* wire loads of the composition between the leaves, from the extraction of the drawn integ1
+* less that of its leaves alone (scripts/wire_loads.py; Leaf layouts, section Wire loads of the composition)
+cwvgp VGP VSS 17f
+cwvgn VGN VSS 18.5f
+cwop OUTP VSS 31f
+cwon OUTN VSS 27f
+cwcmc CMC VSS 25f
 .ends integ1
