@@ -4,12 +4,17 @@
 * with uic, because the operating point does not converge at slow_cold
 
 vsup vdd 0 pwl(0 0 20n {vdd})
+* VCM, VREFP and VREFN come through 10 ohm with 100 pF of decoupling at each pin, as a
+* system decouples its reference inputs; with 10 ohm alone ngspice stopped on node ncm
 vcm ncm0 0 pwl(0 0 20n {vcm})
 rcm ncm0 ncm 10
+ccm ncm 0 100p
 vrefp refp0 0 pwl(0 0 20n {vcm+vref/2})
 rrefp refp0 refp 10
+crefp refp 0 100p
 vrefn refn0 0 pwl(0 0 20n {vcm-vref/2})
 rrefn refn0 refn 10
+crefn refn 0 100p
 rinp inp0 inp 100
 rinn inn0 inn 100
 

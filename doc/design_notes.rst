@@ -283,3 +283,13 @@ Power-down current of the 197-device clock generator
    The gate adds two stages in front of every phase edge alike, so the
    order of the edges is kept. pd_current reads 0.570 uA at fast_hot
    (`signoff sim` of the pd bench with every leaf from its schematic).
+
+Timestep too small on VCM
+   With VCM, VREFP and VREFN fed through 10 ohm alone, the dc run at tt and
+   vin -0.5 stopped at a CLK rise ("Timestep too small ... trouble with node
+   ncm"): at 2.7 us with the floating dummies, and at 16.4 us with them tied
+   and the clock gated at the pin, in the sign-off run and again alone.
+   The whole-modulator frame now gives each of the three pins 100 pF of
+   decoupling behind its 10 ohm, as a system decouples its reference
+   inputs; the same run then completes, with function at 0.0483 % as in the
+   completed run before the change.

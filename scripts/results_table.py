@@ -9,7 +9,6 @@ are named as in the limits, rows of a configuration other than rinzo carry
 its name, and a row listed in signoff/pending is marked so.
 """
 
-import csv
 import re
 import sys
 import tomllib
@@ -46,12 +45,27 @@ def spec_table(folder):
     return found
 
 
-def netlists(folder):
-    kinds = {}
-    with open(folder / "spec/values.csv") as handle:
-        for record in csv.DictReader(handle):
-            kinds.setdefault(record["row"], set()).add(record["netlist"])
-    return kinds
+LEAVES = ["bias", "ota1", "ota2", "cmfb", "sc1", "sc2", "comparator", "clockgen", "integ1"]
+
+
+def netlist_of(folder, bench):
+    """Which leaves a bench simulated from their extraction and which from their schematic,
+    read from the cells and the decks of its first run (signoff marks an extracted cell)."""
+    runs = sorted((folder / "spec" / bench).glob("*/cells.spice"))
+    if not runs:
+        return ""
+    text = "".join(path.read_text() for path in sorted(runs[0].parent.glob("*.sp")) + [runs[0]])
+    extracted = set(re.findall(r"^\* (\w+), extracted by Magic\n\.subckt \1 ", text, re.M | re.I))
+    defined = {name.lower() for name in re.findall(r"^\.subckt (\w+)", text, re.M | re.I)}
+    # integ1 counts as a leaf only where it is drawn; elsewhere it is the hierarchy of spice/
+    leaves = [leaf for leaf in LEAVES if leaf in defined and (leaf != "integ1" or leaf in extracted)]
+    drawn = [leaf for leaf in leaves if leaf in extracted]
+    schematic = [leaf for leaf in leaves if leaf not in extracted]
+    if drawn and not schematic:
+        return "extracted"
+    if not drawn:
+        return "schematic"
+    return f"extracted {', '.join(drawn)}; schematic {', '.join(schematic)}"
 
 
 def table(folders, run):
@@ -67,7 +81,6 @@ def table(folders, run):
 def table_rows(folder, pending):
     config = folder.name
     found = spec_table(folder)
-    kinds = netlists(folder)
     lines = []
     for row in rows(config):
         entry = found.get(row["about"])
@@ -83,7 +96,7 @@ def table_rows(folder, pending):
             status = "stretch, " + status
         elif listed:
             status = "pending, " + status
-        netlist = ", ".join(sorted(kinds.get(row["name"], [])))
+        netlist = netlist_of(folder, row["figure"].split(".")[0])
         worst = f"{entry['worst']} {entry['unit']}" if entry["worst"] else ""
         lines.append(f"| {name} | {worst} | {limit.strip()} | {entry['where']} | {netlist} | {status} |")
     return lines
