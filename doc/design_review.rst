@@ -229,8 +229,12 @@ and their fixes:
      - A whole sign-off run cost about 12,400 CPU-s, too much for a 2-core CI
        machine.
      - serious
-     - See the run-cost section of the README.
-     - README run-cost table
+     - Not repaired. A clock generator of 207 devices whose early and
+       delayed copies rise together, a 5 ns largest step in the dc and wake
+       decks, and the clock gated at the pin in power-down went in; a whole
+       sign-off run with the drawn core still costs about three times the
+       6,000 CPU-s allowed (``signoff/pending``, ``ci:cycles``).
+     - README run-cost section, measured around the sign-off run of CI
    * - F6
      - function_mismatch read 0.82% against 1% at a quarter of full scale.
      - minor

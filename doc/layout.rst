@@ -151,8 +151,8 @@ spice/integ1.spice carries the composition's own wiring as grounded loads on
 the nets between leaves. scripts/wire_loads.py prints them from the
 extraction of integ1 less the extraction of the leaves alone; the values in
 spice/integ1.spice come from its output after ``make layout-check`` and
-``signoff run signoff/integ1.toml --only drc,lvs,pex`` with the dummy ring
-of sc1 (the commit that brought the ring):
+``signoff run signoff/integ1.toml --only drc,lvs,pex`` on commit f7042e3,
+with sc1's dummy ring:
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +186,8 @@ Sizes and checks
 ----------------
 
 Sizes from the GDS; area and wiring capacitance are the figures of
-``make layout-check`` (the leaves) and ``signoff run signoff/integ1.toml``
-(integ1) on commit 7500a7e.
+``make layout-check`` (the leaves) and ``signoff run signoff/integ1.toml
+--only drc,lvs,pex`` (integ1) on commit f7042e3, with sc1's dummy ring.
 
 .. list-table::
    :header-rows: 1
@@ -209,14 +209,14 @@ Sizes from the GDS; area and wiring capacitance are the figures of
      - 73
    * - sc1
      - 325.56
-     - 112.97
-     - 36779
-     - 1489
+     - 114.76
+     - 37361
+     - 1421
    * - integ1
      - 443.72
      - 151.59
      - 67264
-     - 2066
+     - 1998
 
 ``make layout-check`` runs ``signoff run layout/check.toml --only
 drc,lvs,pex``: the kit's KLayout rules with no error, Magic and netgen
