@@ -293,3 +293,15 @@ Timestep too small on VCM
    decoupling behind its 10 ohm, as a system decouples its reference
    inputs; the same run then completes, with function at 0.0483 % as in the
    completed run before the change.
+
+Wake-up at slow_cold after the clock gate
+   With the clock gated at the pin in power-down, the wake bench at
+   slow_cold first gave no value because the woken run's decisions 30 and
+   31 differed from the reference run's; with the reference pins decoupled
+   the decisions agree, but x1 leaves reset about 1.2 mV differential away
+   from the reference run's, and since the loop with its resonator does not
+   damp a difference of state while the decisions agree, x2 drifts apart
+   and ends 5.8 mV a side from the reference against the 1% of the row.
+   Some state that RST does not clear differs after 20 us of power-down;
+   the resonator capacitor Cg, which is parked but not reset, is the first
+   suspect. Open (signoff/pending), not yet attempted.
