@@ -2,11 +2,12 @@
 
     python3 scripts/run_cost.py build/signoff/rinzo
 
-For every run folder under SPEC the time from the deck's writing (run.sp) to
-the last line of its log (run.log) is taken as that simulation's time. Each
-ngspice run has one thread, so on a machine with a free core for every
-running simulation this is its CPU time; where simulations share cores it is
-more. The whole run's CPU time is measured around `signoff run`, not here.
+For every run folder under SPEC the time from the writing of its cells
+(cells.spice) to its last written file is taken as that run's time. Each
+ngspice run has one thread (the selftest bench runs two at once), so on a
+machine with a free core for every running simulation this is close to its
+CPU time; where simulations share cores it is more. The whole run's CPU time
+is measured around `signoff run`, not here.
 """
 
 import sys
@@ -18,16 +19,14 @@ def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__)
     spec = Path(sys.argv[1]) / "spec"
-    runs = sorted(path.parent for path in spec.glob("*/*/run.sp"))
+    runs = sorted(path.parent for path in spec.glob("*/*/cells.spice"))
     if not runs:
         sys.exit(f"no simulation under {spec}")
     seconds, counts = defaultdict(float), defaultdict(int)
     for run in runs:
-        log = run / "run.log"
-        if not log.exists():
-            sys.exit(f"{run} has no run.log")
+        last = max(path.stat().st_mtime for path in run.iterdir())
         bench = run.parent.name
-        seconds[bench] += log.stat().st_mtime - (run / "run.sp").stat().st_mtime
+        seconds[bench] += last - (run / "cells.spice").stat().st_mtime
         counts[bench] += 1
     print("| bench | simulations | seconds |")
     print("|---|---|---|")
