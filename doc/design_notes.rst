@@ -292,7 +292,10 @@ Timestep too small on VCM
    The whole-modulator frame now gives each of the three pins 100 pF of
    decoupling behind its 10 ohm, as a system decouples its reference
    inputs; the same run then completes, with function at 0.0483 % as in the
-   completed run before the change.
+   completed run before the change. It is not the whole answer: in the CI
+   run of commit df72d1f the wake run at fast_hot stopped the same way at
+   22.3 us, just after RST fell (open, with the wakeup row in
+   signoff/pending).
 
 Wake-up at slow_cold after the clock gate
    With the clock gated at the pin in power-down, the wake bench at

@@ -72,38 +72,39 @@ not extracted. Rows listed in `signoff/pending` are not met yet or not
 built.
 
 <!-- results begin -->
-From the sign-off run inside `.ci/run` on a fresh clone of commit ebb5d5a, with an empty HOME, on 2026-12-23 (8 cores; SIGNOFF OPEN, every failure on the pending list; the whole of .ci/run took 27 min 48 s and 10,770 CPU-s).
+From the sign-off runs inside `.ci/run` on a fresh clone of commit df72d1f, with an empty HOME, on 2026-12-24 (8 cores; SIGNOFF PASS for integ1 and SIGNOFF OPEN for rinzo, every failure on the pending list; the whole of .ci/run took 45 min 01 s and 17,800 CPU-s).
 
 | row | worst figure | limit | where | netlist | status |
 |---|---|---|---|---|---|
-| ota1_gain | 63.016 dB | at least 60 dB | fast_hot | schematic | met on the schematic |
-| integ1_settling | 29.074 ns | at most 40 ns | slow_cold | schematic | met on the schematic |
-| wakeup | 0.9245 us | at most 2 us | slow_cold | schematic | met on the schematic |
-| wakeup_stretch | 0.9245 us | at most 1 us | slow_cold | schematic | met on the schematic (stretch) |
-| pd_current | 0.77951 uA | at most 2 uA | fast_hot | schematic | met on the schematic |
-| active_power | 0.92424 mW | at most 1.7 mW | tt | schematic | met on the schematic |
-| selftest_zero | 0 counts | at most 2 counts | tt | schematic | met on the schematic |
-| selftest_half | 1 counts | at most 2 counts | slow_cold | schematic | met on the schematic |
+| ota1_gain | 63 dB | at least 60 dB | fast_hot | extracted ota1; schematic bias | met on the schematic |
+| integ1_settling | 28.231 ns | at most 40 ns | slow_cold | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, clockgen | met on the schematic |
+| wakeup |  | at most 2 us |  | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | pending, not measured |
+| wakeup_stretch |  | at most 1 us |  | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | not measured (stretch) |
+| pd_current | 0.64862 uA | at most 2 uA | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| active_power | 0.94465 mW | at most 1.7 mW | tt | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| selftest_zero | 0 counts | at most 2 counts | tt | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| selftest_half | 1 counts | at most 2 counts | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
 | sndr |  | at least 70 dB |  |  | pending, not measured |
 | sndr_stretch |  | at least 74 dB |  |  | not measured (stretch) |
 | model_agreement |  | at most 0.5 % |  |  | pending, not measured |
-| function | 0.1443 % | at most 0.5 % | slow_cold vin=-0.5 | schematic | met on the schematic |
-| function_tt | 0.1889 % | at most 1 % | tt | schematic | met on the schematic |
-| function_mismatch | 0.4327 % | at most 1 % | tt vin=0.5 sample 3 | schematic | met on the schematic |
-| ota1_stability | 65.517 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
-| ota1_cm_stability | 113.65 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
-| ota2_stability | 67.878 deg | at least 60 deg | fast_hot | schematic | met on the schematic |
-| ota2_cm_stability | 114.2 deg | at least 45 deg | slow_cold | schematic | met on the schematic |
+| function | 0.2403 % | at most 0.5 % | fast_hot vin=0.25 | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| function_tt | 0.2966 % | at most 1 % | tt | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| function_mismatch | 0.5286 % | at most 1 % | tt vin=0.5 sample 2 | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| ota1_stability | 64.927 deg | at least 60 deg | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2 | met on the schematic |
+| ota1_cm_stability | 113.7 deg | at least 45 deg | slow_cold | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2 | met on the schematic |
+| ota2_stability | 67.149 deg | at least 60 deg | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator | met on the schematic |
+| ota2_cm_stability | 113.72 deg | at least 45 deg | slow_cold | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator | met on the schematic |
 | bias_startup | 179.05 ns | at most 500 ns | slow_cold | schematic | met on the schematic |
 | selftest_bench |  | at most 0 count |  |  | pending, not measured |
 | selftest_reset |  | at most 0 count |  |  | pending, not measured |
 | selftest_route |  | at most 0 count |  |  | pending, not measured |
 | selftest_setup |  | at least 0 ns |  |  | pending, not measured |
 | selftest_hold |  | at least 0 ns |  |  | pending, not measured |
-| pd_pins | 0.88854 uA | at most 2 uA | fast_hot | schematic | met on the schematic |
-| ota1_gain_swing | 57.706 dB | at least 50 dB | fast_hot | schematic | met on the schematic |
-| ota1_noise | 19.412 uV | at most 20 uV | fast_hot | schematic | met on the schematic |
-| cm_error | 15.44 mV | at most 30 mV | slow_cold vin=0.25 | schematic | met on the schematic |
+| pd_pins | 0.64862 uA | at most 2 uA | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| ota1_gain_swing | 57.8 dB | at least 50 dB | fast_hot | extracted ota1; schematic bias | met on the schematic |
+| ota1_noise | 18.336 uV | at most 20 uV | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2 | met on the schematic |
+| cm_error | 4.89 mV | at most 30 mV | slow_cold vin=0.25 | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| integ1_settling (integ1) | 28.489 ns | at most 40 ns | slow_cold | extracted integ1; schematic bias, ota2, cmfb, sc2, clockgen | met |
 <!-- results end -->
 
 The decimated output of the sine bench at tt against its input, from the
@@ -179,15 +180,44 @@ in the locked limits file.
 ## Run cost
 
 <!-- cost begin -->
-The whole of `.ci/run` on a fresh clone of commit ebb5d5a took 10,770 CPU-s
-(10,746 s user, 24 s system, measured by `/usr/bin/time` around it) and
-27 min 48 s on 8 cores; its sign-off run simulated the same 4,716
-whole-modulator cycles as before, now with the larger OTA1, OTA2 and the
-VBCM replica. That is above the 6,000 CPU-s allowed for a whole sign-off
-run, so the run cost stays in `signoff/pending`. A clock generator with 166
-devices in place of 242 and coincident phase edges cut a dc run to about
-0.6 of its cost on the earlier OTAs; it has not been run with the resized
-OTAs or in a whole sign-off run, and is not in this commit.
+The whole of `.ci/run` on a fresh clone of commit df72d1f took 17,800 CPU-s
+(17,760 s user, 40 s system, measured by `/usr/bin/time` around it) and
+45 min 01 s on 8 cores. Its sign-off of `signoff/rinzo.toml` is most of
+that; the table gives each bench's simulations and the time from the writing
+of each run's cells to its last file, summed (`scripts/run_cost.py` on the
+run's folder). Each ngspice run has one thread, so these seconds are close to
+CPU seconds where every simulation had a core (the selftest bench runs two
+simulations at once).
+
+| bench | simulations | seconds |
+|---|---|---|
+| dc | 11 | 7,146 |
+| selftest | 3 | 4,216 |
+| wake | 3 | 4,101 |
+| sine | 1 | 1,086 |
+| power | 1 | 370 |
+| integ1_step | 3 | 261 |
+| pd | 1 | 113 |
+| ota2_stb | 3 | 45 |
+| ota1_noise | 3 | 45 |
+| ota1_stb | 3 | 36 |
+| ota1_ac | 3 | 25 |
+| startup | 3 | 21 |
+| all of rinzo | 38 | 17,463 |
+| integ1_step (signoff/integ1.toml) | 3 | 254 |
+
+That is about three times the 6,000 CPU-s allowed for a whole sign-off run,
+and on a 2-core machine the run would not finish within CI's 120 minutes,
+so the run cost stays in `signoff/pending`. The clock generator with
+early and delayed copies rising together made a dc run at tt from
+schematics cheaper: 284 s in its 199-device form against 459 s at commit
+ebb5d5a, two single runs at the same time (317 s with the clock gate of
+the 207-device form, in a later pair of runs). The drawn leaves then
+roughly double it, because Magic extracts every finger as a device: ota1, cmfb and
+sc1 hold 477 MOS instances extracted against 129 in their schematics, and a
+dc run at tt took 629 s extracted against 317 s from schematics, side by
+side. A project extraction with the parallel fingers merged, signed off
+through signoff's `extracted` key, is the next step.
 <!-- cost end -->
 
 ## Commands
