@@ -306,5 +306,6 @@ Wake-up at slow_cold after the clock gate
    damp a difference of state while the decisions agree, x2 drifts apart
    and ends 5.8 mV a side from the reference against the 1% of the row.
    Some state that RST does not clear differs after 20 us of power-down;
-   the resonator capacitor Cg, which is parked but not reset, is the first
-   suspect. Open (signoff/pending), not yet attempted.
+   it is not found yet (Cg is refreshed from x2 in every phase 1 of the
+   reset, so it does not hold one). Open (signoff/pending), not yet
+   attempted.
