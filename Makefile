@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota1 ota2 cmfb sc1 sc2 comparator clockgen
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS := $(patsubst %,build/gds/%.gds,ota1 cmfb)
+LAYOUTS := $(patsubst %,build/gds/%.gds,ota1 cmfb sc1 integ1) build/lvs/integ1.spice
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -78,8 +78,6 @@ offset: netlists layout
 	JOBS=$(JOBS) python3 scripts/offset.py
 
 # sc1 follows its schematic netlist; integ1 is composed of the three leaf layouts
-layout: build/gds/sc1.gds build/gds/integ1.gds build/lvs/integ1.spice
-
 build/gds/sc1.gds: build/xschem/sc1.spice
 
 build/gds/integ1.gds: build/gds/ota1.gds build/gds/cmfb.gds build/gds/sc1.gds build/lvs/integ1.spice

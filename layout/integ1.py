@@ -66,6 +66,7 @@ class Integ1:
         self.ports = {}
         self.shapes = {}
         self.taken = {}
+        self.origin = {}
         options = pya.LoadLayoutOptions()
         options.cell_conflict_resolution = pya.LoadLayoutOptions.RenameCell
         for leaf in LEAVES:
@@ -97,7 +98,6 @@ class Integ1:
 
     def place(self, leaf, x, y):
         self.cell.insert(pya.DCellInstArray(self.leaves[leaf].cell_index(), pya.DTrans(x, y)))
-        self.origin = getattr(self, "origin", {})
         self.origin[leaf] = (x, y)
 
     def floorplan(self):
@@ -196,20 +196,14 @@ class Integ1:
     def from_sc1(self, metal, x, y, spine):
         """sc1's track or rail runs on in its own metal to the spine and climbs there."""
         draw.wire(self.cell, metal, [(x, y), (spine, y)], ACCESS_WIDTH)
-        draw.via(self.cell, spine, y, metal, "Metal5")
-        self.top_via(spine, y)
+        draw.via(self.cell, spine, y, metal, "TopMetal1")
 
     def from_leaf(self, metal, x, y, spine):
         """A leaf port climbs to Metal5 where it is labelled and runs over the leaf to the spine."""
         if metal != "Metal5":
             draw.via(self.cell, x, y, metal, "Metal5")
         draw.wire(self.cell, "Metal5", [(x, y), (spine, y)], ACCESS_WIDTH)
-        self.top_via(spine, y)
-
-    def top_via(self, x, y):
-        draw.box(self.cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-        draw.box(self.cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-        draw.box(self.cell, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+        draw.via(self.cell, spine, y, "Metal5", "TopMetal1")
 
     def integ1_ports(self):
         with open(LVS_NETLIST) as netlist:

@@ -309,9 +309,7 @@ class Sc1:
         # the drop passes right of the N half's resonator capacitor and its TopMetal1
         drop = right + RING_DROP_SHIFT
         draw.wire(self.cell, "TopMetal1", [(right, bottom), (drop, bottom), (drop, VSS_RAIL_Y)], RING_WIDTH)
-        draw.via(self.cell, drop, VSS_RAIL_Y, "Metal2", "Metal5")
-        draw.box(self.cell, "Metal5", drop - 0.31, VSS_RAIL_Y - 0.31, drop + 0.31, VSS_RAIL_Y + 0.31)
-        draw.box(self.cell, "TopVia1", drop - 0.21, VSS_RAIL_Y - 0.21, drop + 0.21, VSS_RAIL_Y + 0.21)
+        draw.via(self.cell, drop, VSS_RAIL_Y, "Metal2", "TopMetal1")
 
     def unit(self, name, x, y, column):
         """Core unit: in the left half the top plate leaves to the left gap and the bottom plate
