@@ -3,16 +3,21 @@ CELLS := bias ota1 ota2 cmfb sc1 sc2 comparator clockgen
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst %,build/gds/%.gds,ota1 cmfb sc1 integ1) build/lvs/integ1.spice
+DRAWN := ota1 cmfb sc1
+PEX := $(patsubst %,build/pex/%.spice,$(DRAWN))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlists layout layout-check test signoff pytest demo switch-sweep cycle-cost clock-timing clockgen-sheet crossings offset clean
+.PHONY: all netlists gds layout layout-check test signoff pytest demo switch-sweep cycle-cost clock-timing clockgen-sheet crossings offset clean
 
 all: netlists layout
 
 netlists: $(NETLISTS)
 
-layout: $(LAYOUTS)
+# gds: the drawn cells and integ1's LVS netlist; layout adds the extraction that the benches take
+gds: $(LAYOUTS)
+
+layout: gds $(PEX)
 
 # the kit's PCells are registered by the KLayout application, not by the bare python module
 build/gds/%.gds: layout/%.py layout/draw.py
@@ -20,6 +25,13 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@rm -f $@
 	klayout -zz -r $<
 	@test -s $@
+
+# the project's extraction of each drawn leaf: Magic's netlist (signoff extract) with its
+# parallel fingers, MIM units and wiring capacitors merged; signoff/rinzo.toml simulates it
+build/pex/%.spice: build/gds/%.gds build/xschem/%.spice scripts/merge_fingers.py
+	@mkdir -p $(dir $@)
+	signoff extract layout/check.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # drawn checks of the leaf layouts alone; the benches take them extracted through signoff/rinzo.toml
 layout-check: netlists layout
@@ -38,10 +50,11 @@ test: netlists layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# each configuration's run is timed (user and system CPU seconds of signoff and its tools)
 signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  bash -c "TIMEFORMAT='cpu of signoff run $$config: %U s user, %S s system, %R s elapsed'; time signoff run $$config" || exit 1; \
 	done
 
 pytest:

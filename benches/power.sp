@@ -15,7 +15,7 @@ vth th0 0 0
 
 .control
 save i(vsup) v(vdd)
-tran 1n 5.85u uic
+tran 5n 5.85u uic
 let supply_power = -i(vsup)*v(vdd)
 meas tran p_w avg supply_power from=1.8u to=5.8u
 let p_mw = p_w*1e3

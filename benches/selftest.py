@@ -133,7 +133,7 @@ vth th0 0 pwl(0 0 13.775u 0 13.7751u {{vdd}})
 
 .control
 save v(dout)
-tran 1n 26.95u uic
+tran 5n 26.95u uic
 set wr_singlescale
 set wr_vecnames
 wrdata sequence.txt v(dout)

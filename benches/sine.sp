@@ -15,7 +15,7 @@ vth th0 0 0
 
 .control
 save v(dout) v(inp) v(inn) v(refp) v(refn)
-tran 1n 26.5u uic
+tran 5n 26.5u uic
 let vind = v(inp)-v(inn)
 let vrefd = v(refp)-v(refn)
 set wr_singlescale

@@ -171,6 +171,64 @@ Gate leakage noise in the noise bench
    hold the virtual grounds, closer to the impedance that the switched
    capacitors present at the clock rate, and this part falls to 2e-12 V2.
 
+Cost of the extracted leaves
+   Magic extracts every finger and every MIM unit of a drawn leaf as its own
+   device: ota1, cmfb and sc1 held 477 transistors extracted against 129 in
+   their schematics, and a dc run at tt took 629 s against 317 s from the
+   schematics. ``scripts/merge_fingers.py`` now writes the project's
+   extraction from Magic's (``make layout``, build/pex): parallel fingers
+   of one size on the same four nets become one instance with m, their
+   junction areas kept in total, MIM units on the same plates one instance,
+   wiring capacitors between the same two nets one capacitor, shorted
+   dummies dropped; 107 transistors in all. signoff/rinzo.toml simulates it
+   through each leaf's ``extracted`` key, which signoff matches against the
+   schematic. The dc run at tt and vin 0.25 then took 314 s and read the
+   same figures as on Magic's netlist (function 0.2402 %, cm_error 4.34 mV
+   against 4.35 mV).
+
+Time points of the modulator runs
+   A 3 us profile of the dc deck at tt spent 86% of its time loading the
+   transistor models, in 23,702 Newton iterations over 6,076 time points,
+   1,432 of them rejected. With ``chgtol=5e-14 trtol=10`` and the KLU
+   solver the same profile took 29.8 s against 51.5 s, and against a run
+   at reltol 1e-4 its integrator states over the first seven cycles
+   differed by at most 0.17 mV (0.21 mV in the earlier settings), against
+   the 5 mV that the wake-up row allows. The decisions of two runs part
+   after a few cycles whenever x2 comes within a fraction of a millivolt of
+   the comparator's threshold, as between any two tolerances, so figures
+   move by that much: the dc run at tt and vin 0.25 read 0.192 % against
+   0.2402 %. ``chgtol=1e-13`` was faster still but stopped at slow_cold
+   during power-up (next entry) and was not taken.
+
+   Longer steps brought more runs to the NaN stop of the entry on VCM: a
+   whole sign-off run in these settings lost 5 of its 38 runs, and runs at
+   reltol 1e-4 with ``chgtol=2e-13`` and at 3e-4 with ``chgtol=1e-13`` lost
+   2 and 5 (7,727 and 6,709 CPU-s, two runs sharing the 8 cores). Every
+   stop followed a quiet step of up to 5 ns that ended on a CLK edge. The
+   frame now holds a source that belongs to no part of the circuit, whose
+   corners fall 1 ns before each rising and 0.5 ns before each falling CLK
+   edge, so that every edge is reached in short steps; the three stops
+   reproduced by hand (4.0, 3.0 and 5.3 us) then ran through. It costs
+   time: the profile takes 49.0 s with it. A whole sign-off run with it
+   lost one run of 38: the sine deck, 1.42 ns after the rising edge at
+   6.9 us, inside its 1 ns largest step (the run that lost 5 had stopped
+   once 1.42 ns after an edge too, at 2.8 us). The sine deck now takes the
+   dc deck's 5 ns largest step, as do the self-test sequence and the power
+   deck (the input sine departs from a straight line by under 0.1 uV
+   within 5 ns), and runs through (function_tt 0.2858 %). Which state
+   leads to the NaN is still not known, so a run that stops so is
+   possible after any change (entry on VCM).
+
+Time step during power-up
+   With the looser tolerances the wake run at slow_cold stopped at 11.4 ns
+   ("Timestep too small ... trouble with node ncm"): while the supply
+   ramped in one straight line the step doubled to 3.3 ns, and the clock
+   generator's and comparator's nodes, resolving as the supply rose, moved
+   0.4 V in one step, after which Newton's method did not converge. The
+   supply's ramp in the frame now has a corner every 2 ns, where ngspice
+   shortens its step; the waveform is unchanged. The node that ngspice
+   names is the one with the largest error, not the cause.
+
 Bias
 ----
 
@@ -297,6 +355,22 @@ Timestep too small on VCM
    22.3 us, just after RST fell (open, with the wakeup row in
    signoff/pending).
 
+   With ``set ngdebug`` the stop shows its nature: every Newton iteration
+   after the failing point returns NaN ("non-convergence, node ncm is
+   nan"), at every step down to 6e-21 s, so no step size can pass it; ncm
+   is only the first row of the matrix, and a NaN spreads through the whole
+   solution. Raising the iteration limit (itl4 up to 200) does not help,
+   nor does rshunt=1e12 or either linear solver, and the failing point then
+   stays at the same instant; the run that stopped in a hand run of the
+   dc deck at tt (vin 0.5, mismatch sample 1) stopped exactly at 4.0 us, a
+   rising CLK edge, after a quiet 5 ns step. Most stops met in this issue
+   fell exactly on a rising CLK edge (3.0, 4.0, 16.3 and 23.4 us), a few
+   within 2 ns after one. Which device returns the NaN is not found (the
+   transistors are the kit's PSP model compiled for OSDI); any larger
+   change of the run (tolerances, largest step, integration method)
+   moves the stop elsewhere or away. Open (signoff/pending,
+   ngspice_nan_stop).
+
 Wake-up at slow_cold after the clock gate
    With the clock gated at the pin in power-down, the wake bench at
    slow_cold first gave no value because the woken run's decisions 30 and
@@ -305,7 +379,29 @@ Wake-up at slow_cold after the clock gate
    from the reference run's, and since the loop with its resonator does not
    damp a difference of state while the decisions agree, x2 drifts apart
    and ends 5.8 mV a side from the reference against the 1% of the row.
-   Some state that RST does not clear differs after 20 us of power-down;
-   it is not found yet (Cg is refreshed from x2 in every phase 1 of the
-   reset, so it does not hold one). Open (signoff/pending), not yet
-   attempted.
+   Some state that RST does not clear differs after 20 us of power-down
+   (Cg is refreshed from x2 in every phase 1 of the reset, so it does not
+   hold one).
+
+   Hand runs of the wake deck at slow_cold with the tolerances of the run
+   cost entry (PD run to 22.2 us, and the never-powered run to 4 us, bias
+   and OTA1 nodes saved) show where it lies. The bias core is settled
+   0.2 us after PD falls; VCMI overshoots to 0.437 V and is within 1 mV of
+   its final 0.346 V 1.4 us after PD. In reset OTA1's outputs are shorted
+   together and its virtual grounds tied to VCMI, so nothing closes its
+   differential loop: its output difference is its offset amplified open
+   loop into the reset switch's resistance, the first-stage outputs 1.1 to
+   2 mV apart. That difference follows every microvolt at the virtual
+   grounds: x1 moves from -6.6 mV to -3.9 mV between 0.4 and 1.9 us after
+   PD, and even the run that never powered down drifts from -3.3 to
+   -2.6 mV between 2 and 4 us of reset. At release the two runs' x1 differ
+   by 1.7 mV, and the loop does not damp it. At tt the runs part another
+   way: from a reset state at zero input the limit cycle brings x2 back
+   near the threshold every fourth cycle (0.03, -0.41 and -1.95 mV at
+   cycles 0, 4 and 8), so a few tenths of a millivolt between two runs
+   decide a decision (decisions 8 to 19 differed with the run-cost
+   tolerances; 0.7245 us with the earlier ones). A reset that closes
+   OTA1's differential loop, so that the reset state does not depend on
+   history (for example a switch across the first-stage outputs driven by
+   R), needs OTA1's schematic and layout changed and is not yet made.
+   Open (signoff/pending).

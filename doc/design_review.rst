@@ -229,12 +229,15 @@ and their fixes:
      - A whole sign-off run cost about 12,400 CPU-s, too much for a 2-core CI
        machine.
      - serious
-     - Not repaired. A clock generator of 207 devices whose early and
-       delayed copies rise together, a 5 ns largest step in the dc and wake
-       decks, and the clock gated at the pin in power-down went in; a whole
-       sign-off run with the drawn core still costs about three times the
-       6,000 CPU-s allowed (``signoff/pending``, ``ci:cycles``).
-     - README run-cost section, measured around the sign-off run of CI
+     - Repaired in part. A clock generator of 207 devices whose early and
+       delayed copies rise together, a 5 ns largest step in the modulator
+       decks and the clock gated at the pin in power-down went in; the
+       drawn leaves are simulated from the project's extraction with
+       parallel fingers merged (107 transistors instead of Magic's 477),
+       and the modulator decks run at ``chgtol=5e-14 trtol=10`` with KLU.
+       A whole sign-off run now costs close to the 6,000 CPU-s allowed,
+       not yet within it (``signoff/pending``, ``ci:cycles``).
+     - README run-cost section, timed around each ``signoff run`` in CI
    * - F6
      - function_mismatch read 0.82% against 1% at a quarter of full scale.
      - minor

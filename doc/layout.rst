@@ -12,8 +12,16 @@ integ1.gds; no GDS is committed.
 Every port is labelled on the text datatype of its metal in the top cell.
 VSS is the substrate, tied by ptap1 strips; every well is tied by ntap1.
 
-Once the GDS exists, signoff/rinzo.toml gives the three cells their layout, so
-every bench simulates them as Magic extracts them, with capacitance only.
+Once the GDS exists, signoff/rinzo.toml gives the three cells their layout, and
+every bench simulates them extracted, with capacitance only. ``make layout``
+also writes build/pex/CELL.spice for each: Magic's netlist (``signoff extract``)
+with parallel fingers of one size on the same four nets joined into one
+instance with m, MIM units on the same plates joined, wiring capacitors
+between the same two nets summed and shorted dummies dropped
+(scripts/merge_fingers.py). signoff simulates that netlist through each cell's
+``extracted`` key after matching it against the schematic; it holds 107
+transistors where Magic's holds 477, and halves the time of a modulator run
+(design notes, cost of the extracted leaves).
 
 OTA1
 ----

@@ -155,20 +155,26 @@ each corner before it compares the self-test counts.
 | selftest | OTA transfers, integrator steps and rinzo through both windows | selftest_zero, selftest_half |
 
 ota1, cmfb and sc1 enter every bench that holds them from their layouts:
-`signoff/rinzo.toml` gives each its layout, and signoff extracts it with
-Magic (capacitance only). The composition of the three,
+`make layout` extracts each with Magic (`signoff extract`, capacitance
+only) and `scripts/merge_fingers.py` joins its parallel fingers, MIM units
+and wiring capacitors into build/pex; `signoff/rinzo.toml` names that
+netlist as each cell's `extracted` netlist, which signoff matches against
+the schematic before the benches simulate it. The composition of the three,
 `signoff/integ1.toml`, is checked on its own: the kit's DRC, LVS against
 the leaf schematics and `spice/integ1.spice`, and the specification's
 integ1_settling row on its extracted netlist (bench `integ1_drawn`, with
 integ2, the bias and the clock generator from their schematics).
 
-The planted fault `tests/faults/ota1_miller_bypass.patch` draws a Metal3
-strap across each of OTA1's nulling resistors in `layout/ota1.py`, so the
-Miller capacitors reach the first-stage outputs directly, and must fail
-ota1_stability (57.19 degrees at fast_hot with the fault, by `signoff sim`
-of ota1_stb on a patched copy with the extracted OTA1). It was a patch of
-the schematic until OTA1 was drawn; since every bench takes OTA1 from its
-layout, the fault is planted in the layout.
+The planted fault `tests/faults/ota1_miller_bypass.patch` wires each of
+OTA1's Miller capacitors straight to its first-stage output, past the
+nulling resistor, on the schematic and in `layout/ota1.py` alike (a Metal3
+strap), as a designer's slip that the layout follows; the drawn OTA still
+matches its schematic, and the fault must fail ota1_stability (57.19
+degrees at fast_hot on the extracted OTA1, by `signoff sim` of ota1_stb on
+a patched copy, in the previous form planted in the layout alone). A
+fault in the layout alone no longer reaches a bench, because the
+extraction that the benches take is refused when it does not match the
+schematic.
 The planted layout fault `tests/faults/sc1_unit_wrong_half.patch` joins the
 bottom plate of one Cs1 unit of the P half to the N half's lane in
 `layout/sc1.py`; LVS of integ1 must fail with it.
@@ -236,7 +242,8 @@ By hand:
     make test     # builds the netlists and layouts, checks the leaf layouts, runs signoff on every configuration, pytest, and prints signoff/pending
 
 `make layout` writes the GDS of ota1, cmfb, sc1 and integ1 into
-build/gds (KLayout scripts in `layout/`, no GDS committed), and
+build/gds (KLayout scripts in `layout/`, no GDS committed) and the merged
+extraction of the three leaves into build/pex, and
 `make layout-check` runs the kit's DRC, LVS and extraction on the three
 leaves. `make doc/integ1.png` draws the layout picture of the layout
 document from the GDS. `make clockgen-sheet` writes the clock generator's
