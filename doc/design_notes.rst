@@ -368,8 +368,10 @@ Timestep too small on VCM
    within 2 ns after one. Which device returns the NaN is not found (the
    transistors are the kit's PSP model compiled for OSDI); any larger
    change of the run (tolerances, largest step, integration method)
-   moves the stop elsewhere or away. Open (signoff/pending,
-   ngspice_nan_stop).
+   moves the stop elsewhere or away. The frame's corners before each clock
+   edge (time points of the modulator runs, below) took away every stop
+   met since: none of the 38 runs stopped in the CI run of commit 53b9bcf.
+   Open, since the cause is not found.
 
 Wake-up at slow_cold after the clock gate
    With the clock gated at the pin in power-down, the wake bench at

@@ -55,7 +55,10 @@ def netlist_of(folder, bench):
     if not runs:
         return ""
     text = "".join(path.read_text() for path in sorted(runs[0].parent.glob("*.sp")) + [runs[0]])
-    extracted = set(re.findall(r"^\* (\w+), extracted by Magic\n\.subckt \1 ", text, re.M | re.I))
+    # signoff heads an extracted cell "* CELL, extracted by Magic" or, for the project's own
+    # extraction, "* CELL, extracted by the project" and the cell's first comment line
+    extracted = set(re.findall(r"^\* (\w+), extracted by (?:Magic|the project)\n(?:\*.*\n)*\.subckt \1 ",
+                               text, re.M | re.I))
     defined = {name.lower() for name in re.findall(r"^\.subckt (\w+)", text, re.M | re.I)}
     # integ1 counts as a leaf only where it is drawn; elsewhere it is the hierarchy of spice/
     leaves = [leaf for leaf in LEAVES if leaf in defined and (leaf != "integ1" or leaf in extracted)]

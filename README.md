@@ -72,24 +72,24 @@ not extracted. Rows listed in `signoff/pending` are not met yet or not
 built.
 
 <!-- results begin -->
-From the sign-off runs inside `.ci/run` on a fresh clone of commit df72d1f, with an empty HOME, on 2026-12-24 (8 cores; SIGNOFF PASS for integ1 and SIGNOFF OPEN for rinzo, every failure on the pending list; the whole of .ci/run took 45 min 01 s and 17,800 CPU-s).
+From the sign-off runs inside `.ci/run` on a fresh clone of commit 53b9bcf, with an empty HOME, on 2026-12-24 (8 cores; SIGNOFF PASS for integ1 and SIGNOFF OPEN for rinzo, every failure on the pending list; the whole of .ci/run took 18 min 08 s and 7,039 CPU-s).
 
 | row | worst figure | limit | where | netlist | status |
 |---|---|---|---|---|---|
 | ota1_gain | 63 dB | at least 60 dB | fast_hot | extracted ota1; schematic bias | met on the schematic |
-| integ1_settling | 28.231 ns | at most 40 ns | slow_cold | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, clockgen | met on the schematic |
+| integ1_settling | 28.251 ns | at most 40 ns | slow_cold | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, clockgen | met on the schematic |
 | wakeup |  | at most 2 us |  | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | pending, not measured |
 | wakeup_stretch |  | at most 1 us |  | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | not measured (stretch) |
-| pd_current | 0.64862 uA | at most 2 uA | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
-| active_power | 0.94465 mW | at most 1.7 mW | tt | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| pd_current | 0.64636 uA | at most 2 uA | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| active_power | 0.94466 mW | at most 1.7 mW | tt | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
 | selftest_zero | 0 counts | at most 2 counts | tt | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
 | selftest_half | 1 counts | at most 2 counts | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
 | sndr |  | at least 70 dB |  |  | pending, not measured |
 | sndr_stretch |  | at least 74 dB |  |  | not measured (stretch) |
 | model_agreement |  | at most 0.5 % |  |  | pending, not measured |
-| function | 0.2403 % | at most 0.5 % | fast_hot vin=0.25 | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
-| function_tt | 0.2966 % | at most 1 % | tt | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
-| function_mismatch | 0.5286 % | at most 1 % | tt vin=0.5 sample 2 | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| function | 0.2401 % | at most 0.5 % | fast_hot vin=0.25 | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| function_tt | 0.2858 % | at most 1 % | tt | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| function_mismatch | 0.4804 % | at most 1 % | tt vin=0.5 sample 2 | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
 | ota1_stability | 64.927 deg | at least 60 deg | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2 | met on the schematic |
 | ota1_cm_stability | 113.7 deg | at least 45 deg | slow_cold | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2 | met on the schematic |
 | ota2_stability | 67.149 deg | at least 60 deg | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator | met on the schematic |
@@ -100,10 +100,10 @@ From the sign-off runs inside `.ci/run` on a fresh clone of commit df72d1f, with
 | selftest_route |  | at most 0 count |  |  | pending, not measured |
 | selftest_setup |  | at least 0 ns |  |  | pending, not measured |
 | selftest_hold |  | at least 0 ns |  |  | pending, not measured |
-| pd_pins | 0.64862 uA | at most 2 uA | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| pd_pins | 0.64637 uA | at most 2 uA | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
 | ota1_gain_swing | 57.8 dB | at least 50 dB | fast_hot | extracted ota1; schematic bias | met on the schematic |
 | ota1_noise | 18.336 uV | at most 20 uV | fast_hot | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2 | met on the schematic |
-| cm_error | 4.89 mV | at most 30 mV | slow_cold vin=0.25 | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
+| cm_error | 4.76 mV | at most 30 mV | slow_cold vin=0.25 | extracted ota1, cmfb, sc1; schematic bias, ota2, sc2, comparator, clockgen | met on the schematic |
 | integ1_settling (integ1) | 28.489 ns | at most 40 ns | slow_cold | extracted integ1; schematic bias, ota2, cmfb, sc2, clockgen | met |
 <!-- results end -->
 
@@ -169,9 +169,9 @@ The planted fault `tests/faults/ota1_miller_bypass.patch` wires each of
 OTA1's Miller capacitors straight to its first-stage output, past the
 nulling resistor, on the schematic and in `layout/ota1.py` alike (a Metal3
 strap), as a designer's slip that the layout follows; the drawn OTA still
-matches its schematic, and the fault must fail ota1_stability (57.19
-degrees at fast_hot on the extracted OTA1, by `signoff sim` of ota1_stb on
-a patched copy, in the previous form planted in the layout alone). A
+matches its schematic, and the fault must fail ota1_stability (it read 57.19
+degrees at fast_hot on the extracted OTA1 in the fault run of the CI of
+commit 53b9bcf). A
 fault in the layout alone no longer reaches a bench, because the
 extraction that the benches take is refused when it does not match the
 schematic.
@@ -186,44 +186,46 @@ in the locked limits file.
 ## Run cost
 
 <!-- cost begin -->
-The whole of `.ci/run` on a fresh clone of commit df72d1f took 17,800 CPU-s
-(17,760 s user, 40 s system, measured by `/usr/bin/time` around it) and
-45 min 01 s on 8 cores. Its sign-off of `signoff/rinzo.toml` is most of
-that; the table gives each bench's simulations and the time from the writing
-of each run's cells to its last file, summed (`scripts/run_cost.py` on the
-run's folder). Each ngspice run has one thread, so these seconds are close to
+The whole of `.ci/run` on a fresh clone of commit 53b9bcf took 7,039 CPU-s
+(7,008 s user, 31 s system, measured by `/usr/bin/time` around it) and
+18 min 08 s on 8 cores. `make signoff` times each configuration's run: the
+sign-off of `signoff/rinzo.toml` took 6,633 CPU-s (6,614 s user, 19 s
+system; 15 min 19 s), that of `signoff/integ1.toml` 330 CPU-s. The table
+gives each rinzo bench's simulations and the time from the writing of each
+run's cells to its last file, summed (`scripts/run_cost.py` on the run's
+folder). Each ngspice run has one thread, so these seconds are close to
 CPU seconds where every simulation had a core (the selftest bench runs two
 simulations at once).
 
 | bench | simulations | seconds |
 |---|---|---|
-| dc | 11 | 7,146 |
-| selftest | 3 | 4,216 |
-| wake | 3 | 4,101 |
-| sine | 1 | 1,086 |
-| power | 1 | 370 |
-| integ1_step | 3 | 261 |
-| pd | 1 | 113 |
-| ota2_stb | 3 | 45 |
-| ota1_noise | 3 | 45 |
-| ota1_stb | 3 | 36 |
-| ota1_ac | 3 | 25 |
-| startup | 3 | 21 |
-| all of rinzo | 38 | 17,463 |
-| integ1_step (signoff/integ1.toml) | 3 | 254 |
+| dc | 11 | 2,855 |
+| wake | 3 | 1,635 |
+| selftest | 3 | 1,238 |
+| sine | 1 | 396 |
+| integ1_step | 3 | 182 |
+| power | 1 | 114 |
+| pd | 1 | 106 |
+| ota1_noise | 3 | 25 |
+| startup | 3 | 24 |
+| ota2_stb | 3 | 24 |
+| ota1_stb | 3 | 17 |
+| ota1_ac | 3 | 13 |
+| all of rinzo | 38 | 6,629 |
 
-That is about three times the 6,000 CPU-s allowed for a whole sign-off run,
-and on a 2-core machine the run would not finish within CI's 120 minutes,
-so the run cost stays in `signoff/pending`. The clock generator with
-early and delayed copies rising together made a dc run at tt from
-schematics cheaper: 284 s in its 199-device form against 459 s at commit
-ebb5d5a, two single runs at the same time (317 s with the clock gate of
-the 207-device form, in a later pair of runs). The drawn leaves then
-roughly double it, because Magic extracts every finger as a device: ota1, cmfb and
-sc1 hold 477 MOS instances extracted against 129 in their schematics, and a
-dc run at tt took 629 s extracted against 317 s from schematics, side by
-side. A project extraction with the parallel fingers merged, signed off
-through signoff's `extracted` key, is the next step.
+That is 10% above the 6,000 CPU-s allowed for a whole sign-off run, so the
+run cost stays in `signoff/pending`; on a 2-core machine the whole of CI
+would take about an hour. Three changes brought it down from 17,800 CPU-s
+for the whole of CI at commit df72d1f (design notes): the drawn leaves are
+simulated from the project's extraction with parallel fingers, MIM units
+and wiring capacitors merged (107 transistors where Magic's netlist holds
+477; a dc run at tt took 314 s against 629 s); the modulator decks run at
+`chgtol=5e-14 trtol=10` with KLU, and the sine, self-test sequence and
+power decks with the dc deck's 5 ns largest step. Against these savings
+stands the source in the modulator frame that puts time-step corners
+before each clock edge: without it ngspice stopped in several runs with
+NaN in the solution, and it costs about 40% of a modulator run's time
+(49.0 s against 29.8 s for the first 3 us of the dc deck at tt).
 <!-- cost end -->
 
 ## Commands
