@@ -78,9 +78,12 @@ Pins
      - bitstream, 1 for a positive decision; the DOUT read at CLK edge m
        carries the input sampled in cycle m - 3
 
-The self-test logic is a separate block with its own reset. It drives RST,
-TZ and TH and reads DOUT; its ports are listed in the self-test logic
-document.
+The self-test logic is a separate block with its own reset; its ports are
+listed in the self-test logic document. It drives RST, TZ and TH only during
+a production test. In normal operation the system drives RST as described
+under power-down and wake-up and holds TZ and TH low. If the logic's
+outputs stay wired to these pins, the whole test, about 270 cycles, runs
+after every power-down before the input is converted.
 
 Operating conditions
 --------------------
@@ -399,10 +402,10 @@ in phase 2, and DOUT is read on the rising edge. The sequence takes about
 270 cycles from the release of the logic's reset to done.
 
 PD also switches the logic's supply off (a PMOS header), so the counts and
-done are lost in power-down: read them before PD rises, and after PD falls
-hold the logic's reset until the wake-up time has passed; the test then
-runs again from its first step. The power-down current row holds the
-routed logic behind its header as transistors.
+done are lost in power-down: read them before PD rises. In a production
+test, after PD falls hold the logic's reset until the wake-up time has
+passed; the test then runs again from its first step. The power-down
+current row holds the routed logic behind its header as transistors.
 
 A tester compares the two counts with the expected counts below. The
 expected count at each corner is the model's prediction with the

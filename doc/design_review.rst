@@ -370,3 +370,9 @@ findings and their fixes:
        check that wiring capacitance per net pair, MIM area per plate pair
        and transistor width per class are kept.
      - ``tests/test_merge_fingers.py``
+   * - D1
+     - The documents had the self-test logic drive RST, TZ and TH for good,
+       so a chip woken for bursts converted only after the 270-cycle test.
+     - minor
+     - The system drives them in normal operation.
+     - documents only

@@ -91,7 +91,8 @@ starts cycle 0 still reads the preset value and is not counted.
      - 0
      - 0
      - 0
-     - until the next reset; the modulator then converts its input
+     - until the next reset; where the logic stays wired, the modulator
+       then converts its input (Rinzo datasheet, Pins)
 
 RST, TZ and TH are registered on the falling edge of CLK, so every change
 falls at the start of phase 2, as the whole-modulator decks drive them

@@ -143,11 +143,12 @@ the runs at the crossings of the specification's ranges in
 
 The production self-test logic is SystemVerilog in `rtl/`, synthesised with
 sg13g2_stdcell and taken through the kit's stock OpenROAD flow
-(`flow/selftest/`). It drives RST, TZ and TH through both windows and holds
-the two counts and a done flag; its document is `doc/selftest_logic.rst`. In
-the whole-modulator `selftest` bench it runs in ngspice's d_cosim under
-Icarus (`build/cosim/rinzo_selftest.vvp`, built by the Makefile), and the
-rows compare its own counts with the model's prediction. A PMOS header
+(`flow/selftest/`). In a production test it drives RST, TZ and TH through
+both windows and holds the two counts and a done flag; its document is
+`doc/selftest_logic.rst`. In the whole-modulator `selftest` bench it runs in
+ngspice's d_cosim under Icarus (`build/cosim/rinzo_selftest.vvp`, built by
+the Makefile), and the rows compare its own counts with the model's
+prediction. A PMOS header
 (`spice/logic_header.spice`) turns the logic's supply off in power-down, and
 the `pd` bench holds the routed logic, written by make as a netlist of the
 kit's cells (`build/logic/rinzo_selftest.spice`), behind it.
